@@ -1,0 +1,54 @@
+# =============================================================================
+# Makefile    build, test and sign-off of steerswitch
+# =============================================================================
+PYTHON_VERSION ?= python3
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIG  := signoff/steerswitch.toml
+CORNER  ?= tt
+BENCHES := sparams compression settling function powerup devtable
+
+export TMPDIR := /tmp
+
+.PHONY: all venv decode test signoff check budget $(BENCHES) clean
+
+all: venv decode
+
+# -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# -----------------------------------------------------------------------------
+# Decode logic, synthesised to kit cells
+# -----------------------------------------------------------------------------
+decode: ip/decode.spice
+
+ip/decode.spice: rtl/decode.sv scripts/decode_netlist.py
+	$(PYTHON) scripts/decode_netlist.py
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
+budget: venv
+	$(PYTHON) model/budget.py
+
+# One bench at one corner: make settling CORNER=ss_cold
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+* compression.sp    TX-mode power sweep at 2.44 GHz, P1dB and device stress
+* =============================================================================
+.include ip/steerswitch.spice
+
+.param source_peak=1
+
+xdut ant tx rx txen rxen vdd33 vdd18 0 steerswitch
+
+* ----------------------------------------------------------------------------
+* Supplies and pins, TX mode
+* ----------------------------------------------------------------------------
+vdd33 vdd33 0 {vdd}
+vdd18 vdd18 0 {vdd18}
+vpins vpins 0 {vdd18}
+vtxen txen_in 0 {vdd18}
+vrxen rxen_in 0 0
+xbuftx txen_in 0 0 vpins vpins txen sky130_fd_sc_hd__buf_1
+xbufrx rxen_in 0 0 vpins vpins rxen sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* PA at TX, 50 ohm loads at ANT and RX
+* ----------------------------------------------------------------------------
+vpa pa 0 dc 0 sin(0 {source_peak} 2.44G)
+rpa pa tx 50
+rant ant 0 50
+rrx rx 0 50
+
+.control
+* Available power P gives an open-circuit peak of sqrt(8 * 50 ohm * P).
+foreach power 12 14 16 18 20 21 22 24
+  let peak = sqrt(0.4 * 10^($power / 10))
+  alterparam source_peak = $&peak
+  reset
+  tran 5p 100n 50n 10p
+  wrdata comp_{$power}.txt v(pa) v(ant) v(tx) v(rx) v(xdut.xcore.xtx.g) v(xdut.ant_core) v(xdut.tx_core) v(xdut.xcore.xrx.g) v(xdut.xcore.xrx.d) v(xdut.xcore.xrx.s) v(xdut.xcore.xsh.g) v(xdut.rx_core)
+  destroy all
+end
+.endc
+.end

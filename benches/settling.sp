@@ -1,0 +1,85 @@
+* settling.sp    through-gain settling after pin edges, 2.44 GHz tone
+* =============================================================================
+.include ip/steerswitch.spice
+
+.param tx_before=0 rx_before=0 tx_after=1 rx_after=0
+.param tx_peak=0.632 ant_peak=0
+.param t_edge=20n
+
+xdut ant tx rx txen rxen vdd33 vdd18 0 steerswitch
+
+* ----------------------------------------------------------------------------
+* Supplies and pins, 1 ns edges at t_edge
+* ----------------------------------------------------------------------------
+vdd33 vdd33 0 {vdd}
+vdd18 vdd18 0 {vdd18}
+vpins vpins 0 {vdd18}
+vtxen txen_in 0 pwl(0 {tx_before*vdd18} {t_edge} {tx_before*vdd18} {t_edge+1n} {tx_after*vdd18})
+vrxen rxen_in 0 pwl(0 {rx_before*vdd18} {t_edge} {rx_before*vdd18} {t_edge+1n} {rx_after*vdd18})
+xbuftx txen_in 0 0 vpins vpins txen sky130_fd_sc_hd__buf_1
+xbufrx rxen_in 0 0 vpins vpins rxen sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Tones through 50 ohm; 0 dBm available is 0.632 V open-circuit peak
+* ----------------------------------------------------------------------------
+vsrctx srctx 0 dc 0 sin(0 {tx_peak} 2.44G)
+rsrctx srctx tx 50
+vsrcant srcant 0 dc 0 sin(0 {ant_peak} 2.44G)
+rsrcant srcant ant 50
+rrx rx 0 50
+
+.control
+* power-down to TX
+alterparam tx_before=0
+alterparam rx_before=0
+alterparam tx_after=1
+alterparam rx_after=0
+alterparam tx_peak=0.632
+alterparam ant_peak=0
+reset
+tran 10p 1.12u 0 20p
+wrdata settle_pd_tx.txt v(ant)
+destroy all
+
+* power-down to RX
+alterparam tx_after=0
+alterparam rx_after=1
+alterparam tx_peak=0
+alterparam ant_peak=0.632
+reset
+tran 10p 1.12u 0 20p
+wrdata settle_pd_rx.txt v(rx)
+destroy all
+
+* TX to RX
+alterparam tx_before=1
+alterparam rx_before=0
+reset
+tran 10p 1.12u 0 20p
+wrdata settle_tx_rx.txt v(rx)
+destroy all
+
+* RX to TX
+alterparam tx_before=0
+alterparam rx_before=1
+alterparam tx_after=1
+alterparam rx_after=0
+alterparam tx_peak=0.632
+alterparam ant_peak=0
+reset
+tran 10p 1.12u 0 20p
+wrdata settle_rx_tx.txt v(ant)
+destroy all
+
+* TX to RX with the PA still at 18 dBm (5.02 V open-circuit peak)
+alterparam tx_before=1
+alterparam rx_before=0
+alterparam tx_after=0
+alterparam rx_after=1
+alterparam tx_peak=5.024
+reset
+tran 10p 0.4u 0 20p
+wrdata settle_pa_rx.txt v(rx)
+destroy all
+.endc
+.end

@@ -1,0 +1,43 @@
+* =============================================================================
+* steerswitch.spice    2.4 GHz SPDT T/R switch, top level
+* =============================================================================
+* Wire loads are estimates until the core is extracted. RF nets: about 150 um of
+* 10 um wide met3/met4 to the pads. Control nets: about 300 um of 1 um met2.
+.include sw_core.spice
+.include tank_ind.spice
+.include ctrl.spice
+
+.subckt steerswitch ANT TX RX TXEN RXEN VDD33 VDD18 VSS
+
+* ----------------------------------------------------------------------------
+* Core and tank
+* ----------------------------------------------------------------------------
+xcore ant_core tx_core rx_core vgtx_core vgrx_core vbrx_core VDD33 VSS sw_core
+xtank tx_core ant_core tank_ind
+
+* ----------------------------------------------------------------------------
+* Control chain
+* ----------------------------------------------------------------------------
+xctrl TXEN RXEN vgtx vgrx vbrx VDD33 VDD18 VSS ctrl
+
+* ----------------------------------------------------------------------------
+* RF wiring estimates
+* ----------------------------------------------------------------------------
+rw_ant ANT ant_core 0.3
+cw_ant ant_core VSS 40f
+rw_tx  TX  tx_core  0.3
+cw_tx  tx_core  VSS 40f
+rw_rx  RX  rx_core  0.3
+cw_rx  rx_core  VSS 40f
+
+* ----------------------------------------------------------------------------
+* Control wiring estimates
+* ----------------------------------------------------------------------------
+rw_vgtx vgtx vgtx_core 10
+cw_vgtx vgtx_core VSS 25f
+rw_vgrx vgrx vgrx_core 10
+cw_vgrx vgrx_core VSS 25f
+rw_vbrx vbrx vbrx_core 10
+cw_vbrx vbrx_core VSS 25f
+
+.ends steerswitch

@@ -1,0 +1,254 @@
+# =============================================================================
+# post.py    figures of the benches from their run folders
+# =============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from steerswitch import MeasurementError, compression, settling, sparams, tone, touchstone
+from steerswitch.deck import load_vectors, parameter, port_names, read_deck
+
+CARRIER_HZ = 2.44e9
+
+
+# -----------------------------------------------------------------------------
+# S-parameters
+# -----------------------------------------------------------------------------
+def sparams_figures(folder):
+    deck = read_deck(folder)
+    names = port_names(deck)
+    networks = {}
+    for mode in ("tx", "rx"):
+        network = touchstone.from_wrdata(Path(folder) / f"sp_{mode}.txt", names)
+        written = touchstone.write(network, Path(folder) / f"{mode}_mode.s3p")
+        networks[mode] = touchstone.read(written)
+    return sparams.figures(networks["tx"], networks["rx"])
+
+
+# -----------------------------------------------------------------------------
+# Compression and device stress
+# -----------------------------------------------------------------------------
+SWEEP_DBM = (12, 14, 16, 18, 20, 22, 24)
+STRESS_DBM = (18, 21)
+WINDOW_CYCLES = 20
+
+DEVICES = {
+    "m1": ("v(xdut.xcore.xtx.g)", "v(xdut.tx_core)", "v(xdut.ant_core)"),
+    "m2": ("v(xdut.xcore.xrx.g)", "v(xdut.xcore.xrx.d)", "v(xdut.xcore.xrx.s)"),
+    "m3": ("v(xdut.xcore.xsh.g)", "v(xdut.rx_core)", None),
+}
+
+
+def _window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 8:
+        raise MeasurementError("stress window holds too few points")
+    return inside
+
+
+def _stress(vectors, start, stop):
+    peaks = {}
+    for device, (gate, drain, source) in DEVICES.items():
+        time = vectors[gate][0]
+        inside = _window(time, start, stop)
+        vg = vectors[gate][1][inside]
+        vd = np.interp(time[inside], *vectors[drain])
+        vs = np.interp(time[inside], *vectors[source]) if source else np.zeros_like(vg)
+        peaks[f"{device}_vgs"] = float(np.max(np.abs(vg - vs)))
+        peaks[f"{device}_vgd"] = float(np.max(np.abs(vg - vd)))
+        peaks[f"{device}_vds"] = float(np.max(np.abs(vd - vs)))
+    return peaks
+
+
+def compression_figures(folder):
+    deck = read_deck(folder)
+    figures = {}
+    input_dbm, output_dbm, drifts = [], [], []
+    for power in sorted(set(SWEEP_DBM) | set(STRESS_DBM)):
+        vectors = load_vectors(folder, deck, f"comp_{power}.txt")
+        time = vectors["v(pa)"][0]
+        stop = time[-1]
+        start = stop - WINDOW_CYCLES / CARRIER_HZ
+        earlier = start - WINDOW_CYCLES / CARRIER_HZ
+        source = tone.amplitude(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES)
+        load = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES)
+        load_earlier = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, earlier, WINDOW_CYCLES)
+        if power in SWEEP_DBM:
+            # Source and load are read the same way, so the gain is kept and the
+            # nominal input power replaces the resampled one.
+            gain = float(tone.load_dbm(load) - tone.available_dbm(source))
+            input_dbm.append(float(power))
+            output_dbm.append(power + gain)
+            drifts.append(abs(20 * np.log10(load / load_earlier)))
+        if power in STRESS_DBM:
+            peaks = _stress(vectors, start, stop)
+            for name, value in peaks.items():
+                figures[f"{name}_{power}dbm_v"] = value
+            figures[f"gate_stress_{power}dbm_v"] = max(
+                value for name, value in peaks.items() if not name.endswith("vds"))
+            figures[f"vds_stress_{power}dbm_v"] = max(
+                value for name, value in peaks.items() if name.endswith("vds"))
+
+    point, is_bound, drop = compression.p1db(input_dbm, output_dbm)
+    figures["p1db_dbm"] = point
+    figures["p1db_is_lower_bound"] = 1.0 if is_bound else 0.0
+    figures["gain_drop_24dbm_db"] = drop
+    figures["gain_12dbm_db"] = output_dbm[0] - input_dbm[0]
+    figures["window_drift_db"] = float(max(drifts))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+SETTLE_CASES = ("pd_tx", "pd_rx", "tx_rx", "rx_tx")
+FINAL_WINDOW_S = 100e-9
+
+
+def _gain_envelope(folder, deck, file_name):
+    vectors = load_vectors(folder, deck, file_name)
+    (time, value), = vectors.values()
+    return tone.envelope(time, value, CARRIER_HZ, time[0], time[-1])
+
+
+def settling_figures(folder):
+    deck = read_deck(folder)
+    edge = parameter(deck, "t_edge")
+    figures, settles = {}, {}
+    for case in SETTLE_CASES:
+        centres, amplitudes = _gain_envelope(folder, deck, f"settle_{case}.txt")
+        gain = 20 * np.log10(np.maximum(amplitudes, 1e-12))
+        stop = centres[-1]
+        settle, final, drift = settling.settle_time(
+            centres, gain, edge, stop - FINAL_WINDOW_S, stop)
+        settles[case] = settle * 1e6
+        figures[f"{case}_settle_us"] = settle * 1e6
+        figures[f"{case}_final_drift_db"] = drift
+    _, figures["settle_us"] = settling.worst(settles, "max")
+    figures["final_drift_db"] = max(abs(figures[f"{case}_final_drift_db"]) for case in SETTLE_CASES)
+
+    centres, amplitudes = _gain_envelope(folder, deck, "settle_pa_rx.txt")
+    figures["pa_rx_peak_dbm"] = float(np.max(tone.load_dbm(amplitudes)))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Function over the pin sequence
+# -----------------------------------------------------------------------------
+TX_TONE_HZ = 2.44e9
+ANT_TONE_HZ = 2.40e9
+FUNCTION_WINDOW_S = 25e-9
+SELECTED_MIN_DB = -3.0
+BLOCKED_MAX_DB = -15.0
+
+
+def _mode(txen, rxen, threshold):
+    if txen > threshold:
+        return "TX"
+    return "RX" if rxen > threshold else "PD"
+
+
+def function_figures(folder):
+    deck = read_deck(folder)
+    segment = parameter(deck, "segment")
+    tone_peak = parameter(deck, "tone_peak")
+    vectors = load_vectors(folder, deck, "function.txt")
+    high = float(np.max(vectors["v(txen)"][1]))
+    margins, figures = [], {}
+    for index in range(5):
+        stop = (index + 1) * segment - 1e-9
+        start = stop - FUNCTION_WINDOW_S
+        mode = _mode(np.interp(start, *vectors["v(txen)"]), np.interp(start, *vectors["v(rxen)"]), high / 2)
+
+        def gain(node, frequency):
+            peak = tone.amplitude(*vectors[node], frequency, start, round(FUNCTION_WINDOW_S * frequency))
+            return float(20 * np.log10(max(2 * peak / tone_peak, 1e-12)))
+
+        paths = {"tx_ant": gain("v(ant)", TX_TONE_HZ), "ant_rx": gain("v(rx)", ANT_TONE_HZ),
+                 "tx_rx": gain("v(rx)", TX_TONE_HZ)}
+        selected = {"TX": ["tx_ant"], "RX": ["ant_rx"], "PD": []}[mode]
+        for path, value in paths.items():
+            figures[f"step{index}_{path}_db"] = value
+            if path in selected:
+                margins.append(value - SELECTED_MIN_DB)
+            else:
+                margins.append(BLOCKED_MAX_DB - value)
+    figures["mode_margin_db"] = float(min(margins))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Power-up, levels and static current
+# -----------------------------------------------------------------------------
+LEVEL_SHARE = 0.1
+SETTLE_BEFORE_CHECK_S = 50e-9
+CURRENT_WINDOW_S = 500e-9
+
+
+def _expected(vgtx_high, vgrx_high, vbrx_high, supply):
+    return np.array([vgtx_high, vgrx_high, vbrx_high], float) * supply
+
+
+def powerup_figures(folder):
+    deck = read_deck(folder)
+    checks = [parameter(deck, name) for name in ("t_b", "t_c", "t_d", "t_a2", "t_drop", "t_end")]
+    margins, currents = [], []
+    files = sorted(Path(folder).glob("powerup_*_*.txt"))
+    if len(files) != 8:
+        raise MeasurementError(f"expected 8 power-up runs, found {len(files)}")
+    for path in files:
+        vectors = load_vectors(folder, deck, path.name)
+        order_33_first = path.name.split("_")[1] == "1"
+        times = ([1.9e-6] if order_33_first else []) + checks
+        for check in times:
+            at = check - SETTLE_BEFORE_CHECK_S
+            supply = np.interp(at, *vectors["v(vdd33)"])
+            vdd18 = np.interp(at, *vectors["v(vdd18)"])
+            if vdd18 < np.max(vectors["v(vdd18)"][1]) / 2:
+                mode = "PD"
+            else:
+                mode = _mode(np.interp(at, *vectors["v(txen)"]), np.interp(at, *vectors["v(rxen)"]), vdd18 / 2)
+            expected = {"TX": _expected(1, 0, 1, supply), "RX": _expected(0, 1, 0, supply),
+                        "PD": _expected(0, 0, 1, supply)}[mode]
+            levels = np.array([np.interp(at, *vectors[name])
+                               for name in ("v(xdut.vgtx)", "v(xdut.vgrx)", "v(xdut.vbrx)")])
+            margins.append(LEVEL_SHARE * supply - float(np.max(np.abs(levels - expected))))
+
+            window = np.linspace(at - CURRENT_WINDOW_S, at, 201)
+            total = -(np.interp(window, *vectors["i(vdd33)"]) + np.interp(window, *vectors["i(vdd18)"]))
+            currents.append(float(np.mean(total)) * 1e6)
+    return {"level_margin_v": float(min(margins)), "idd_ua": float(max(currents)),
+            "idd_least_ua": float(min(currents))}
+
+
+# -----------------------------------------------------------------------------
+# Entry point
+# -----------------------------------------------------------------------------
+BENCHES = {"sparams": sparams_figures, "compression": compression_figures,
+           "settling": settling_figures, "function": function_figures,
+           "powerup": powerup_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python -m steerswitch.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

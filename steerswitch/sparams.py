@@ -1,0 +1,66 @@
+# =============================================================================
+# sparams.py    insertion loss and isolation from the mode networks
+# =============================================================================
+import numpy as np
+
+from steerswitch import MeasurementError
+from steerswitch.touchstone import PORTS
+
+CENTRE_HZ = 2.44e9
+BAND_HZ = (2.400e9, 2.4835e9)
+
+
+def transmission_db(network, to_port, from_port):
+    """|S(to, from)| in dB over the network's frequencies."""
+    row, col = PORTS.index(to_port), PORTS.index(from_port)
+    return 20 * np.log10(np.maximum(np.abs(network.s[:, row, col]), 1e-15))
+
+
+def _at_centre(network, values):
+    frequency = network.frequency.f
+    index = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    if abs(frequency[index] - CENTRE_HZ) > 1e6:
+        raise MeasurementError("no frequency point within 1 MHz of 2.44 GHz")
+    return float(values[index])
+
+
+def _in_band(network, values):
+    frequency = network.frequency.f
+    inside = (frequency >= BAND_HZ[0] - 1) & (frequency <= BAND_HZ[1] + 1)
+    if frequency.min() > BAND_HZ[0] + 1e6 or frequency.max() < BAND_HZ[1] - 1e6:
+        raise MeasurementError("the sweep does not span 2.400 to 2.4835 GHz")
+    return values[inside]
+
+
+def check_selected(network, mode, selected, blocked):
+    """Fail when a blocked path carries more than the selected one: swapped ports or a dead mode."""
+    through = transmission_db(network, *selected)
+    for path in blocked:
+        leak = transmission_db(network, *path)
+        if np.any(leak >= through):
+            raise MeasurementError(
+                f"{mode} mode: {path[1]} to {path[0]} is not below {selected[1]} to {selected[0]};"
+                " ports swapped or mode not selected")
+
+
+def figures(tx_mode, rx_mode):
+    """Loss and isolation figures in dB (positive numbers), at 2.44 GHz and worst over the band."""
+    check_selected(tx_mode, "TX", ("ANT", "TX"), [("RX", "TX"), ("RX", "ANT")])
+    check_selected(rx_mode, "RX", ("RX", "ANT"), [("RX", "TX"), ("ANT", "TX")])
+
+    tx_loss = -transmission_db(tx_mode, "ANT", "TX")
+    rx_loss = -transmission_db(rx_mode, "RX", "ANT")
+    tx_isolation = -transmission_db(tx_mode, "RX", "TX")
+    rx_isolation = -transmission_db(rx_mode, "RX", "TX")
+    return {
+        "tx_il_db": _at_centre(tx_mode, tx_loss),
+        "rx_il_db": _at_centre(rx_mode, rx_loss),
+        "tx_iso_db": _at_centre(tx_mode, tx_isolation),
+        "rx_iso_db": _at_centre(rx_mode, rx_isolation),
+        "tx_il_band_worst_db": float(np.max(_in_band(tx_mode, tx_loss))),
+        "rx_il_band_worst_db": float(np.max(_in_band(rx_mode, rx_loss))),
+        "tx_iso_band_worst_db": float(np.min(_in_band(tx_mode, tx_isolation))),
+        "rx_iso_band_worst_db": float(np.min(_in_band(rx_mode, rx_isolation))),
+        "tx_return_loss_db": _at_centre(tx_mode, -transmission_db(tx_mode, "TX", "TX")),
+        "rx_return_loss_db": _at_centre(rx_mode, -transmission_db(rx_mode, "ANT", "ANT")),
+    }

@@ -1,0 +1,66 @@
+# =============================================================================
+# spice_data.py    readers for ngspice wrdata and echo output
+# =============================================================================
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from steerswitch import MeasurementError
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_columns(path, columns):
+    """Read a wrdata file with exactly `columns` numeric columns into an array."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+    return np.array(rows)
+
+
+def read_waveform(path):
+    """Time and one voltage from a two-column wrdata file, time strictly rising."""
+    data = read_columns(path, 2)
+    time, value = data[:, 0], data[:, 1]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, value = time[keep], value[keep]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not rise")
+    return time, value
+
+
+def read_figures(path, names):
+    """The `name = number` lines of a log, for each of `names`; the last one printed wins."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{path}: {match.group(1)} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return found

@@ -1,0 +1,62 @@
+# =============================================================================
+# tone.py    tone amplitude and envelope from transient data
+# =============================================================================
+import numpy as np
+
+from steerswitch import MeasurementError
+
+POINTS_PER_CYCLE = 64
+
+
+def _uniform(time, value, start, cycles, frequency):
+    if cycles < 1:
+        raise MeasurementError("window holds no whole cycle")
+    stop = start + cycles / frequency
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasurementError(
+            f"window {start:.4e} to {stop:.4e} s is outside the data ({time[0]:.4e} to {time[-1]:.4e} s)")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() > 1 and np.max(np.diff(time[inside])) > 0.25 / frequency:
+        raise MeasurementError("time step is too coarse for the tone (over a quarter period)")
+    grid = start + np.arange(cycles * POINTS_PER_CYCLE) / (POINTS_PER_CYCLE * frequency)
+    return np.interp(grid, time, value)
+
+
+def spectrum(time, value, frequency, start, cycles):
+    """Peak amplitudes of the harmonics of `frequency` over `cycles` whole cycles from `start`."""
+    samples = _uniform(time, value, start, cycles, frequency)
+    bins = np.fft.rfft(samples) * 2 / len(samples)
+    return np.abs(bins[cycles::cycles])
+
+
+def amplitude(time, value, frequency, start, cycles):
+    """Peak amplitude of the fundamental."""
+    return float(spectrum(time, value, frequency, start, cycles)[0])
+
+
+def envelope(time, value, frequency, start, stop, cycles=1):
+    """Fundamental amplitude in consecutive windows of `cycles` cycles; returns window centres and amplitudes."""
+    windows = int(np.floor((stop - start) * frequency / cycles + 1e-9))
+    if windows < 1:
+        raise MeasurementError("envelope span holds no window")
+    samples = _uniform(time, value, start, windows * cycles, frequency)
+    rows = samples.reshape(windows, cycles * POINTS_PER_CYCLE)
+    phase = np.exp(-2j * np.pi * np.arange(cycles * POINTS_PER_CYCLE) * cycles / (cycles * POINTS_PER_CYCLE))
+    amplitudes = np.abs(rows @ phase) * 2 / (cycles * POINTS_PER_CYCLE)
+    centres = start + (np.arange(windows) + 0.5) * cycles / frequency
+    return centres, amplitudes
+
+
+def available_dbm(source_peak_v, impedance=50.0):
+    """Available power of a source with open-circuit peak `source_peak_v` behind `impedance`."""
+    return 10 * np.log10(source_peak_v**2 / (8 * impedance) / 1e-3)
+
+
+def load_dbm(peak_v, impedance=50.0):
+    """Power delivered to a resistive load from its peak voltage."""
+    return 10 * np.log10(np.maximum(peak_v, 1e-30) ** 2 / (2 * impedance) / 1e-3)
+
+
+def source_peak_v(power_dbm, impedance=50.0):
+    """Open-circuit peak voltage of a source with available power `power_dbm`."""
+    return float(np.sqrt(8 * impedance * 1e-3 * 10 ** (power_dbm / 10)))

@@ -1,0 +1,78 @@
+# =============================================================================
+# test_compression.py    P1dB from a tanh compressor
+# =============================================================================
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from steerswitch import MeasurementError, compression, tone
+
+CARRIER = 2.44e9
+SWEEP = np.arange(12, 25, 2)
+
+
+def tanh_output_dbm(input_dbm, saturation_v):
+    """Sampled tanh limiter into 50 ohm, read back with the FFT at the carrier."""
+    time = np.arange(0, 20 / CARRIER, 1 / (CARRIER * 200))
+    peak = tone.source_peak_v(input_dbm) / 2
+    output = saturation_v * np.tanh(peak * np.sin(2 * np.pi * CARRIER * time) / saturation_v)
+    return float(tone.load_dbm(tone.amplitude(time, output, CARRIER, 0.0, 20)))
+
+
+def fundamental_ratio(x):
+    """Fundamental of tanh(x sin) over x, by quadrature."""
+    phase = np.linspace(0, 2 * np.pi, 4001)[:-1]
+    return 2 * np.mean(np.tanh(x * np.sin(phase)) * np.sin(phase)) / x
+
+
+def exact_p1db(saturation_v):
+    """Input power where the gain is 1 dB below its value at the lowest sweep power."""
+    def drop(power):
+        reference = fundamental_ratio(tone.source_peak_v(SWEEP[0]) / 2 / saturation_v)
+        here = fundamental_ratio(tone.source_peak_v(power) / 2 / saturation_v)
+        return 20 * np.log10(reference / here) - 1.0
+    return brentq(drop, SWEEP[0], 40)
+
+
+def test_p1db_inside_the_sweep():
+    saturation = 1.3
+    output = [tanh_output_dbm(power, saturation) for power in SWEEP]
+    point, is_bound, drop = compression.p1db(SWEEP, output)
+    assert not is_bound
+    assert 12 < exact_p1db(saturation) < 24
+    assert point == pytest.approx(exact_p1db(saturation), abs=0.2)
+    assert drop > 1.0
+
+
+def test_p1db_above_the_sweep_is_a_lower_bound():
+    saturation = 10.0
+    output = [tanh_output_dbm(power, saturation) for power in SWEEP]
+    point, is_bound, drop = compression.p1db(SWEEP, output)
+    assert exact_p1db(saturation) > 24
+    assert is_bound
+    assert point == 24
+    assert 0 < drop < 1.0
+
+
+def test_linear_gain_has_no_compression():
+    point, is_bound, drop = compression.p1db(SWEEP, SWEEP - 0.7)
+    assert is_bound and point == 24 and drop == pytest.approx(0.0)
+
+
+def test_fft_reads_power_not_voltage():
+    time = np.arange(0, 10 / CARRIER, 1 / (CARRIER * 100))
+    peak = 1.0
+    wave = peak * np.sin(2 * np.pi * CARRIER * time)
+    assert tone.load_dbm(tone.amplitude(time, wave, CARRIER, 0.0, 10)) == pytest.approx(10.0, abs=0.01)
+    assert tone.available_dbm(2.0) == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([12, 14], [10, 12]),
+    ([12, 14, 14], [10, 12, 12]),
+    ([12, 16, 14], [10, 14, 12]),
+    ([12, 14, 16], [10, float("nan"), 14]),
+])
+def test_bad_sweeps_fail(inputs, outputs):
+    with pytest.raises(MeasurementError):
+        compression.p1db(inputs, outputs)
