@@ -1,6 +1,8 @@
 * =============================================================================
 * devtable.sp    switch device tables, Ron*W and Coff/W
 * =============================================================================
+.include ip/pw2dn_junction.spice
+.include ip/ps2dn_junction.spice
 
 * -----------------------------------------------------------------------------
 * Finger groups
@@ -46,8 +48,8 @@ xon    d_on g_on 0 pw_on sky130_fd_pr__nfet_g5v0d10v5 w={wgroup} l={lg} nf={nf}
 rb1    pw_on  0      {rwell}
 rd1    dnw_on vdd_on {rwell}
 vdnw1  vdd_on 0      dc {vdd}
-xdpw1  pw_on  dnw_on sky130_fd_pr__model__parasitic__diode_pw2dn area={apw} perim={ppw}
-xdps1  0      dnw_on sky130_fd_pr__model__parasitic__diode_ps2dn area={adnw} perim={pdnw}
+xdpw1  pw_on  dnw_on pw2dn_junction area={apw} perim={ppw}
+xdps1  0      dnw_on ps2dn_junction area={adnw} perim={pdnw}
 
 * -----------------------------------------------------------------------------
 * M1 off, gate at 0 through Rg, wells through their resistors
@@ -60,8 +62,8 @@ xoff   tx_off g_off ant_off pw_off sky130_fd_pr__nfet_g5v0d10v5 w={wgroup} l={lg
 rb2    pw_off  0       {rwell}
 rd2    dnw_off vdd_off {rwell}
 vdnw2  vdd_off 0       dc {vdd}
-xdpw2  pw_off  dnw_off sky130_fd_pr__model__parasitic__diode_pw2dn area={apw} perim={ppw}
-xdps2  0       dnw_off sky130_fd_pr__model__parasitic__diode_ps2dn area={adnw} perim={pdnw}
+xdpw2  pw_off  dnw_off pw2dn_junction area={apw} perim={ppw}
+xdps2  0       dnw_off ps2dn_junction area={adnw} perim={pdnw}
 
 * -----------------------------------------------------------------------------
 * M2 off in TX mode, drain and source at vdd, gate at 0
@@ -74,8 +76,8 @@ xbias  rxd_off g_rx rxs_off pw_rx sky130_fd_pr__nfet_g5v0d10v5 w={wgrouprx} l={l
 rb3    pw_rx   0      {rwellrx}
 rd3    dnw_rx  vdd_rx {rwellrx}
 vdnw3  vdd_rx  0      dc {vdd}
-xdpw3  pw_rx   dnw_rx sky130_fd_pr__model__parasitic__diode_pw2dn area={apwrx} perim={ppwrx}
-xdps3  0       dnw_rx sky130_fd_pr__model__parasitic__diode_ps2dn area={adnwrx} perim={pdnwrx}
+xdpw3  pw_rx   dnw_rx pw2dn_junction area={apwrx} perim={ppwrx}
+xdps3  0       dnw_rx ps2dn_junction area={adnwrx} perim={pdnwrx}
 
 * -----------------------------------------------------------------------------
 * M3, substrate body, on and off
@@ -102,13 +104,13 @@ xwell  0 0 0 pw_c sky130_fd_pr__nfet_g5v0d10v5 w={wgroup} l={lg} nf={nf}
 
 * Well diodes reverse biased by vdd, 1000 um^2 with 40 and 400 um of edge
 vdw1   dw1 0 dc {vdd} ac 1
-xdw1   0 dw1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=40
+xdw1   0 dw1 pw2dn_junction area=1000 perim=40
 vdw2   dw2 0 dc {vdd} ac 1
-xdw2   0 dw2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1000 perim=400
+xdw2   0 dw2 pw2dn_junction area=1000 perim=400
 vds1   ds1 0 dc {vdd} ac 1
-xds1   0 ds1 sky130_fd_pr__model__parasitic__diode_ps2dn area=1000 perim=40
+xds1   0 ds1 ps2dn_junction area=1000 perim=40
 vds2   ds2 0 dc {vdd} ac 1
-xds2   0 ds2 sky130_fd_pr__model__parasitic__diode_ps2dn area=1000 perim=400
+xds2   0 ds2 ps2dn_junction area=1000 perim=400
 
 * res_high_po at w = 0.69 um, 10 and 100 um long
 vr1    r1 0 dc 1

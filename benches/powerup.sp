@@ -2,13 +2,15 @@
 * =============================================================================
 .include ip/steerswitch.spice
 
-* Timeline (s): first supply ramps at 0.1u, second at 2u, pins step at t_b,
-* t_c, t_d and back at t_a2, VDD18 falls at t_drop, run ends at t_end.
+* Timeline (s): the first supply ramps at 0.1u and the second at t_second, pins
+* step at t_b, t_c, t_d and back at t_a2, VDD18 falls at t_drop, the run ends at
+* t_end. Each state is held 6 us, so every node has settled in the last 1 us,
+* where the static current is read.
 .param first33=1
-.param t_b=5u t_c=7u t_d=9u t_a2=11u t_drop=13u t_end=16u
+.param t_second=6u t_b=12u t_c=18u t_d=24u t_a2=30u t_drop=36u t_end=42u
 .param a_tx=0 a_rx=0 b_tx=0 b_rx=1 c_tx=1 c_rx=0 d_tx=1 d_rx=1
-.param start33={0.1u + (1-first33)*1.9u}
-.param start18={0.1u + first33*1.9u}
+.param start33={0.1u + (1-first33)*(t_second-0.1u)}
+.param start18={0.1u + first33*(t_second-0.1u)}
 
 xdut ant tx rx txen rxen vdd33 vdd18 0 steerswitch
 
@@ -70,7 +72,7 @@ foreach order 1 0
     alterparam d_rx = $&value
     alterparam first33 = $order
     reset
-    tran 1n 16u 0 10n
+    tran 1n 42u 0 10n
     wrdata powerup_{$order}_{$run}.txt v(vdd33) v(vdd18) v(txen) v(rxen) v(xdut.vgtx) v(xdut.vgrx) v(xdut.vbrx) i(vdd33) i(vdd18)
     destroy all
   end

@@ -130,7 +130,9 @@ def settling_figures(folder):
     figures["final_drift_db"] = max(abs(figures[f"{case}_final_drift_db"]) for case in SETTLE_CASES)
 
     centres, amplitudes = _gain_envelope(folder, deck, "settle_pa_rx.txt")
-    figures["pa_rx_peak_dbm"] = float(np.max(tone.load_dbm(amplitudes)))
+    power = tone.load_dbm(amplitudes)
+    figures["pa_rx_peak_dbm"] = float(np.max(power))
+    figures["pa_rx_final_dbm"] = float(np.mean(power[centres > centres[-1] - 50e-9]))
     return figures
 
 
@@ -184,7 +186,7 @@ def function_figures(folder):
 # -----------------------------------------------------------------------------
 LEVEL_SHARE = 0.1
 SETTLE_BEFORE_CHECK_S = 50e-9
-CURRENT_WINDOW_S = 500e-9
+CURRENT_WINDOW_S = 1e-6
 
 
 def _expected(vgtx_high, vgrx_high, vbrx_high, supply):
@@ -194,14 +196,15 @@ def _expected(vgtx_high, vgrx_high, vbrx_high, supply):
 def powerup_figures(folder):
     deck = read_deck(folder)
     checks = [parameter(deck, name) for name in ("t_b", "t_c", "t_d", "t_a2", "t_drop", "t_end")]
-    margins, currents = [], []
+    second_supply = parameter(deck, "t_second")
+    margins, absent_margins, currents = [], [], []
     files = sorted(Path(folder).glob("powerup_*_*.txt"))
     if len(files) != 8:
         raise MeasurementError(f"expected 8 power-up runs, found {len(files)}")
     for path in files:
         vectors = load_vectors(folder, deck, path.name)
         order_33_first = path.name.split("_")[1] == "1"
-        times = ([1.9e-6] if order_33_first else []) + checks
+        times = ([second_supply] if order_33_first else []) + checks
         for check in times:
             at = check - SETTLE_BEFORE_CHECK_S
             supply = np.interp(at, *vectors["v(vdd33)"])
@@ -215,11 +218,16 @@ def powerup_figures(folder):
             levels = np.array([np.interp(at, *vectors[name])
                                for name in ("v(xdut.vgtx)", "v(xdut.vgrx)", "v(xdut.vbrx)")])
             margins.append(LEVEL_SHARE * supply - float(np.max(np.abs(levels - expected))))
+            if vdd18 < np.max(vectors["v(vdd18)"][1]) / 2:
+                absent_margins.append(margins[-1])
 
-            window = np.linspace(at - CURRENT_WINDOW_S, at, 201)
-            total = -(np.interp(window, *vectors["i(vdd33)"]) + np.interp(window, *vectors["i(vdd18)"]))
-            currents.append(float(np.mean(total)) * 1e6)
-    return {"level_margin_v": float(min(margins)), "idd_ua": float(max(currents)),
+            supplied = sum(tone.window_mean(*vectors[name], at - CURRENT_WINDOW_S, at)
+                           for name in ("i(vdd33)", "i(vdd18)"))
+            currents.append(-supplied * 1e6)
+    if not absent_margins:
+        raise MeasurementError("no checkpoint with VDD18 absent")
+    return {"level_margin_v": float(min(margins)), "vdd18_absent_margin_v": float(min(absent_margins)),
+            "idd_ua": float(max(currents)),
             "idd_least_ua": float(min(currents))}
 
 

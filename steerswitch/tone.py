@@ -47,6 +47,20 @@ def envelope(time, value, frequency, start, stop, cycles=1):
     return centres, amplitudes
 
 
+def window_mean(time, value, start, stop):
+    """Mean over [start, stop] by the trapezoid rule on the simulator's own points.
+
+    Charge is conserved step by step, so integration ringing of a supply current
+    cancels here, where resampling it would alias.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("averaging window lies outside the data")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def available_dbm(source_peak_v, impedance=50.0):
     """Available power of a source with open-circuit peak `source_peak_v` behind `impedance`."""
     return 10 * np.log10(source_peak_v**2 / (8 * impedance) / 1e-3)

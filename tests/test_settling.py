@@ -78,3 +78,12 @@ def test_bad_inputs_fail(tmp_path):
     garbled.write_text("0 0\n1e-9 oops\n")
     with pytest.raises(MeasurementError, match="not a number"):
         read_waveform(garbled)
+
+
+def test_window_mean_cancels_alternating_ringing():
+    time = np.arange(0, 1e-6 + 1e-12, 1e-9)
+    ringing = 1e-9 + 20e-6 * (-1.0) ** np.arange(len(time))
+    assert tone.window_mean(time, ringing, 0.2e-6, 0.8e-6) == pytest.approx(1e-9, abs=1e-10)
+    assert tone.window_mean(time, np.full_like(time, 2.0), 0.1e-6, 0.3e-6) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        tone.window_mean(time, ringing, 0.5e-6, 1.5e-6)

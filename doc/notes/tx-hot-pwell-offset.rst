@@ -13,3 +13,7 @@ The whole switch does not show the loss. ``tx_dev_ac`` at ss_hot reads a Q of
 210 for M1 off and a tank Rp of 2.45 kohm. Until the cause is known, the tank
 rows of the budget at the hot corners are pessimistic and the Q of the whole
 switch is the figure to use.
+
+The cause was the kit's deep n-well diode card (kit-dnw-diode-rs.rst). With the project's junction
+cards the devtable bench at ss_hot reads an off-state Q of 804 (it was 34), and the budget's tank
+rows at the hot corners follow the whole switch.
