@@ -10,7 +10,7 @@ BENCHES := sparams compression settling function powerup devtable
 
 export TMPDIR := /tmp
 
-.PHONY: all venv decode test signoff check budget $(BENCHES) clean
+.PHONY: all venv decode decode-update test signoff check budget $(BENCHES) clean
 
 all: venv decode
 
@@ -27,10 +27,13 @@ $(VENV)/.installed: requirements.txt
 # -----------------------------------------------------------------------------
 # Decode logic, synthesised to kit cells
 # -----------------------------------------------------------------------------
-decode: ip/decode.spice
+# build/decode holds the fresh netlist; sign-off compares it with the committed
+# ip/decode.spice, and `make decode-update` copies it over.
+decode: venv
+	$(PYTHON) scripts/decode_netlist.py build/decode/decode.spice
 
-ip/decode.spice: rtl/decode.sv scripts/decode_netlist.py
-	$(PYTHON) scripts/decode_netlist.py
+decode-update: decode
+	cp build/decode/decode.spice ip/decode.spice
 
 # -----------------------------------------------------------------------------
 # Checks

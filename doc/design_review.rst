@@ -7,7 +7,8 @@ steerswitch design review record
 
 The plan was reviewed against the requirements before design work started, and a second set of
 cases was raised later on the same plan. Each finding below has a failing case, the fix taken and
-the test or run that covers it. Rows marked *open* name the pending entry that holds them.
+the test or run that covers it. Rows marked *open* name the pending entry that holds them. S1 and
+S2 are the cases of the second set.
 
 .. list-table:: Findings and their coverage
    :header-rows: 1
@@ -46,7 +47,9 @@ the test or run that covers it. Rows marked *open* name the pending entry that h
        driving reaches the LNA.
      - Break-before-make interlock in ctrl with a replica of the M1 gate delay. The datasheet
        states that the PA must be quiet before TXEN falls.
-     - Settling bench, case pa_rx (18 dBm at TX through TX to RX), figure pa_rx_peak_dbm.
+     - Settling bench, case pa_rx (18 dBm at TX through TX to RX), figures pa_rx_peak_dbm and
+       pa_rx_final_dbm. At tt RX stays below -25 dBm until M2 conducts, then settles at the
+       RX-mode leak of 5.5 dBm, with no peak above it.
    * - R5
      - low
      - One wide M1 instance puts its body path (fixed 50 ohm an instance) across the tank, Rp falls
@@ -61,6 +64,7 @@ the test or run that covers it. Rows marked *open* name the pending entry that h
        above the 100 ns first set for that path.
      - Budget in time: tau up to 140 ns at ss on that path, 0.5 us in all.
      - Row settling at every corner. model/budget.py prints each time constant at each corner.
+       The path reaches 145 ns at ss_hot, just over the 140 ns target, with the row met.
    * - R7
      - low
      - Ron3 of 3 ohm gives far more TX isolation than needed and costs about 0.15 dB of RX loss.
@@ -91,5 +95,7 @@ the test or run that covers it. Rows marked *open* name the pending entry that h
        or RX (or rise into TX) instead of power-down.
      - A 3.3 V supply sense clears both shifters to power-down while VDD18 is absent and draws
        only leakage.
-     - Powerup bench: VDD18 absent before it rises and after it falls in every pin state, rows
-       startup and startup_mismatch.
+     - Powerup bench, VDD18 absent before it rises and after it falls in every pin state.
+       Project row vdd18_absent_powerdown, and rows startup and startup_mismatch. The case held
+       for the plan: powerup at tt on a copy whose shifters are never cleared gives
+       vdd18_absent_margin_v = -2.97 V, against +0.33 V with the supply sense.
