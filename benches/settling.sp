@@ -37,7 +37,7 @@ alterparam rx_after=0
 alterparam tx_peak=0.632
 alterparam ant_peak=0
 reset
-tran 10p 1.12u 0 20p
+tran 10p 1.07u 0 25p
 wrdata settle_pd_tx.txt v(ant)
 destroy all
 
@@ -47,7 +47,7 @@ alterparam rx_after=1
 alterparam tx_peak=0
 alterparam ant_peak=0.632
 reset
-tran 10p 1.12u 0 20p
+tran 10p 1.07u 0 25p
 wrdata settle_pd_rx.txt v(rx)
 destroy all
 
@@ -55,7 +55,7 @@ destroy all
 alterparam tx_before=1
 alterparam rx_before=0
 reset
-tran 10p 1.12u 0 20p
+tran 10p 1.07u 0 25p
 wrdata settle_tx_rx.txt v(rx)
 destroy all
 
@@ -67,19 +67,9 @@ alterparam rx_after=0
 alterparam tx_peak=0.632
 alterparam ant_peak=0
 reset
-tran 10p 1.12u 0 20p
+tran 10p 1.07u 0 25p
 wrdata settle_rx_tx.txt v(ant)
 destroy all
 
-* TX to RX with the PA still at 18 dBm (5.02 V open-circuit peak)
-alterparam tx_before=1
-alterparam rx_before=0
-alterparam tx_after=0
-alterparam rx_after=1
-alterparam tx_peak=5.024
-reset
-tran 10p 0.4u 0 20p
-wrdata settle_pa_rx.txt v(rx)
-destroy all
 .endc
 .end

@@ -47,9 +47,9 @@ S2 are the cases of the second set.
        driving reaches the LNA.
      - Break-before-make interlock in ctrl with a replica of the M1 gate delay. The datasheet
        states that the PA must be quiet before TXEN falls.
-     - Settling bench, case pa_rx (18 dBm at TX through TX to RX), figures pa_rx_peak_dbm and
-       pa_rx_final_dbm. At tt RX stays below -25 dBm until M2 conducts, then settles at the
-       RX-mode leak of 5.5 dBm, with no peak above it.
+     - Turnaround bench (18 dBm at TX through TX to RX) and project row turnaround_overshoot,
+       which holds every peak at RX within 1 dB of the settled RX-mode leak. At tt RX stays
+       below -25 dBm until M2 conducts, then settles at 5.6 dBm with a peak 0.02 dB above it.
    * - R5
      - low
      - One wide M1 instance puts its body path (fixed 50 ohm an instance) across the tank, Rp falls

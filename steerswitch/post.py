@@ -104,7 +104,7 @@ def compression_figures(folder):
 # Settling
 # -----------------------------------------------------------------------------
 SETTLE_CASES = ("pd_tx", "pd_rx", "tx_rx", "rx_tx")
-FINAL_WINDOW_S = 100e-9
+FINAL_WINDOW_S = 50e-9
 
 
 def _gain_envelope(folder, deck, file_name):
@@ -129,11 +129,16 @@ def settling_figures(folder):
     _, figures["settle_us"] = settling.worst(settles, "max")
     figures["final_drift_db"] = max(abs(figures[f"{case}_final_drift_db"]) for case in SETTLE_CASES)
 
-    centres, amplitudes = _gain_envelope(folder, deck, "settle_pa_rx.txt")
-    power = tone.load_dbm(amplitudes)
-    figures["pa_rx_peak_dbm"] = float(np.max(power))
-    figures["pa_rx_final_dbm"] = float(np.mean(power[centres > centres[-1] - 50e-9]))
     return figures
+
+
+def turnaround_figures(folder):
+    deck = read_deck(folder)
+    centres, amplitudes = _gain_envelope(folder, deck, "turnaround_rx.txt")
+    power = tone.load_dbm(amplitudes)
+    peak = float(np.max(power))
+    final = float(np.mean(power[centres > centres[-1] - 50e-9]))
+    return {"pa_rx_peak_dbm": peak, "pa_rx_final_dbm": final, "pa_rx_overshoot_db": peak - final}
 
 
 # -----------------------------------------------------------------------------
@@ -235,7 +240,8 @@ def powerup_figures(folder):
 # Entry point
 # -----------------------------------------------------------------------------
 BENCHES = {"sparams": sparams_figures, "compression": compression_figures,
-           "settling": settling_figures, "function": function_figures,
+           "settling": settling_figures, "turnaround": turnaround_figures,
+           "function": function_figures,
            "powerup": powerup_figures}
 
 

@@ -2,6 +2,7 @@
 # tone.py    tone amplitude and envelope from transient data
 # =============================================================================
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from steerswitch import MeasurementError
 
@@ -19,7 +20,10 @@ def _uniform(time, value, start, cycles, frequency):
     if inside.sum() > 1 and np.max(np.diff(time[inside])) > 0.25 / frequency:
         raise MeasurementError("time step is too coarse for the tone (over a quarter period)")
     grid = start + np.arange(cycles * POINTS_PER_CYCLE) / (POINTS_PER_CYCLE * frequency)
-    return np.interp(grid, time, value)
+    near = np.nonzero((time >= start - 4 / frequency) & (time <= stop + 4 / frequency))[0]
+    if near.size < 4:
+        return np.interp(grid, time, value)
+    return CubicSpline(time[near], value[near])(grid)
 
 
 def spectrum(time, value, frequency, start, cycles):

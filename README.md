@@ -48,9 +48,11 @@ extracted layout yet, because the core is not drawn.
 | logic bench, reset test, routed flow, slack | 0 failures, slack ≥ 0 | not built | | |
 
 P1dB is a stated lower bound: the sweep ends at 24 dBm, where the gain has dropped by at most
-0.04 dB (ss_hot). The project adds three rows of its own. Peak |Vgs| and |Vgd| of M1 to M3 at the
+0.04 dB (ss_hot). The project adds four rows of its own. Peak |Vgs| and |Vgd| of M1 to M3 at the
 rated 18 dBm reach 4.83 V (fs_cold) against 5.5 V, peak |Vds| reaches 2.34 V against 10.5 V, and
-with VDD18 absent the controls rest in power-down with a margin of 0.30 V. At 21 dBm the gate
+with VDD18 absent the controls rest in power-down with a margin of 0.30 V. On TX to RX with
+18 dBm still at TX, no turnaround peak at RX stands above its settled level by more than 1 dB
+(0.02 dB at tt). At 21 dBm the gate
 stress reaches 5.32 V (fs_cold).
 
 ## 3. Quick start
@@ -91,7 +93,7 @@ The pins select three modes. TXEN has priority, which protects the receiver.
 
 With VDD18 absent the IP rests in power-down. On a turnaround the controls break before they
 make. The PA must be quiet before TXEN falls: with 18 dBm still at TX in RX mode the off TX
-device conducts on the swing, and 4.3 to 5.6 dBm reaches RX over the corners (settling bench,
+device conducts on the swing, and 4.3 to 5.6 dBm reaches RX over the corners (turnaround bench,
 figure pa_rx_final_dbm).
 
 ## 5. Tools
