@@ -39,9 +39,9 @@ extracted layout yet, because the core is not drawn.
 | TX-to-RX isolation, TX mode | ≥ 25 dB | 43.4 dB | 40.8 dB | ss_hot |
 | TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 35.4 dB | 32.5 dB | ss_hot |
 | TX-mode input P1dB | ≥ 21 dBm | ≥ 24 dBm | ≥ 24 dBm | every corner |
-| settling to 0.1 dB | ≤ 1 µs | 0.34 µs | 0.47 µs | ss_hot |
+| settling to 0.1 dB | ≤ 1 µs | 0.34 µs | 0.46 µs | ss_hot |
 | static current, both supplies, tt | ≤ 1 µA | 0.0025 µA | | |
-| function over the pin sequence | ≥ 0 dB | 1.95 dB | 1.79 dB | ss_hot |
+| function over the pin sequence | ≥ 0 dB | 2.02 dB | 1.86 dB | ss_hot |
 | controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V | ss_cold |
 | as above, 10 mismatch samples at tt | ≥ 0 V | 0.329 V | | |
 | Verilog-A model against transistors | ≤ 0.3 dB | not built | | |
@@ -52,7 +52,7 @@ P1dB is a stated lower bound: the sweep ends at 24 dBm, where the gain has dropp
 rated 18 dBm reach 4.83 V (fs_cold) against 5.5 V, peak |Vds| reaches 2.34 V against 10.5 V, and
 with VDD18 absent the controls rest in power-down with a margin of 0.30 V. On TX to RX with
 18 dBm still at TX, no turnaround peak at RX stands above its settled level by more than 1 dB
-(0.02 dB at tt). At 21 dBm the gate
+(0.02 dB at tt, 0.11 dB at ss_hot). At 21 dBm the gate
 stress reaches 5.32 V (fs_cold).
 
 ## 3. Quick start
@@ -93,7 +93,7 @@ The pins select three modes. TXEN has priority, which protects the receiver.
 
 With VDD18 absent the IP rests in power-down. On a turnaround the controls break before they
 make. The PA must be quiet before TXEN falls: with 18 dBm still at TX in RX mode the off TX
-device conducts on the swing, and 4.3 to 5.6 dBm reaches RX over the corners (turnaround bench,
+device conducts on the swing, and 4.4 to 5.7 dBm reaches RX over the corners (turnaround bench,
 figure pa_rx_final_dbm).
 
 ## 5. Tools
