@@ -14,3 +14,8 @@ time constant of 145 ns, and the 25 ps settling run at tt peaks at 0.10 V. Bench
 RX bias must therefore limit the time step to about 25 ps. A pw2dn diode alone, reverse-biased
 by VDD33 through 20 kohm (``rx_dev_diode``), also fails its operating point at tt and ss_cold,
 which was not pursued further.
+
+The cause was later found in the kit's diode card (kit-dnw-diode-rs.rst), and the switches now use
+the project's junction cards. Whether the powerup bench, at a 10 ns maximum step, still needs the
+finer step was not run separately. Its level margins at every corner are within 0.0003 V of the
+full 0.1 VDD33.

@@ -8,3 +8,6 @@ defines these parasitic diodes as subcircuits, not as diode models.
 
 They are now ``X`` instances of ``sky130_fd_pr__model__parasitic__diode_pw2dn`` and
 ``sky130_fd_pr__model__parasitic__diode_ps2dn`` with ``area`` in um^2 and ``perim`` in um.
+
+The switches now instantiate the project's pw2dn_junction and ps2dn_junction cards instead
+(kit-dnw-diode-rs.rst).
