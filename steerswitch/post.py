@@ -137,7 +137,7 @@ def turnaround_figures(folder):
     centres, amplitudes = _gain_envelope(folder, deck, "turnaround_rx.txt")
     power = tone.load_dbm(amplitudes)
     peak = float(np.max(power))
-    final = float(np.mean(power[centres > centres[-1] - 50e-9]))
+    final = float(np.mean(power[centres > centres[-1] - FINAL_WINDOW_S]))
     return {"pa_rx_peak_dbm": peak, "pa_rx_final_dbm": final, "pa_rx_overshoot_db": peak - final}
 
 
@@ -214,7 +214,8 @@ def powerup_figures(folder):
             at = check - SETTLE_BEFORE_CHECK_S
             supply = np.interp(at, *vectors["v(vdd33)"])
             vdd18 = np.interp(at, *vectors["v(vdd18)"])
-            if vdd18 < np.max(vectors["v(vdd18)"][1]) / 2:
+            vdd18_absent = vdd18 < np.max(vectors["v(vdd18)"][1]) / 2
+            if vdd18_absent:
                 mode = "PD"
             else:
                 mode = _mode(np.interp(at, *vectors["v(txen)"]), np.interp(at, *vectors["v(rxen)"]), vdd18 / 2)
@@ -223,7 +224,7 @@ def powerup_figures(folder):
             levels = np.array([np.interp(at, *vectors[name])
                                for name in ("v(xdut.vgtx)", "v(xdut.vgrx)", "v(xdut.vbrx)")])
             margins.append(LEVEL_SHARE * supply - float(np.max(np.abs(levels - expected))))
-            if vdd18 < np.max(vectors["v(vdd18)"][1]) / 2:
+            if vdd18_absent:
                 absent_margins.append(margins[-1])
 
             supplied = sum(tone.window_mean(*vectors[name], at - CURRENT_WINDOW_S, at)
