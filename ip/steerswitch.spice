@@ -4,15 +4,17 @@
 * Wire loads are estimates until the core is extracted. RF nets: about 150 um of
 * 10 um wide met3/met4 to the pads. Control nets: about 300 um of 1 um met2.
 .include sw_core.spice
+.include well_junctions.spice
 .include tank_ind.spice
 .include ctrl.spice
 
 .subckt steerswitch ANT TX RX TXEN RXEN VDD33 VDD18 VSS
 
 * ----------------------------------------------------------------------------
-* Core and tank
+* Core, wells and tank
 * ----------------------------------------------------------------------------
-xcore ant_core tx_core rx_core vgtx_core vgrx_core vbrx_core VDD33 VSS sw_core
+xcore ant_core tx_core rx_core vgtx_core vgrx_core vbrx_core VDD33 VSS pw1 dnw1 pw2 dnw2 sw_core
+xwells pw1 dnw1 pw2 dnw2 VSS well_junctions
 xtank tx_core ant_core tank_ind
 
 * ----------------------------------------------------------------------------

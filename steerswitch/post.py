@@ -35,9 +35,9 @@ STRESS_DBM = (18, 21)
 WINDOW_CYCLES = 20
 
 DEVICES = {
-    "m1": ("v(xdut.xcore.xtx.g)", "v(xdut.tx_core)", "v(xdut.ant_core)"),
-    "m2": ("v(xdut.xcore.xrx.g)", "v(xdut.xcore.xrx.d)", "v(xdut.xcore.xrx.s)"),
-    "m3": ("v(xdut.xcore.xsh.g)", "v(xdut.rx_core)", None),
+    "m1": ("v(xdut.xcore.g1)", "v(xdut.tx_core)", "v(xdut.ant_core)"),
+    "m2": ("v(xdut.xcore.g2)", "v(xdut.xcore.d2)", "v(xdut.xcore.s2)"),
+    "m3": ("v(xdut.xcore.g3)", "v(xdut.rx_core)", None),
 }
 
 
