@@ -10,9 +10,9 @@ BENCHES := sparams compression settling function powerup devtable
 
 export TMPDIR := /tmp
 
-.PHONY: all venv decode decode-update test signoff check budget $(BENCHES) clean
+.PHONY: all venv decode decode-update layout layout-update test signoff check budget $(BENCHES) clean
 
-all: venv decode
+all: venv decode layout
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -34,6 +34,17 @@ decode: venv
 
 decode-update: decode
 	cp build/decode/decode.spice ip/decode.spice
+
+# -----------------------------------------------------------------------------
+# Drawn switch core
+# -----------------------------------------------------------------------------
+# build/layout holds the GDS, the strap table and a fresh picture; `make
+# layout-update` copies the picture over the committed doc/sw_core_layout.png.
+layout: venv
+	$(PYTHON) scripts/draw_core.py build/layout
+
+layout-update: layout
+	cp build/layout/sw_core.png doc/sw_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Checks

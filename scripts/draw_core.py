@@ -1,0 +1,570 @@
+#!/usr/bin/env python3
+# =============================================================================
+# draw_core.py    sw_core layout, strap table and well figures
+# =============================================================================
+import os
+import re
+import sys
+
+import gdstk
+
+# -----------------------------------------------------------------------------
+# Circuit sizes
+# -----------------------------------------------------------------------------
+M1_GROUPS = 20
+M2_GROUPS = 20
+M3_GROUPS = 18
+C1_UNITS = 6
+C2_UNITS = 6
+
+M1_FINGERS, M1_WIDTH = 4, 10.0
+RX_FINGERS, RX_WIDTH = 6, 5.0
+GATE_L = 0.5
+SHARED_STRIP = 0.58
+RX_END_STRIP = 0.39
+CAP_SIDE = 28.5
+CBAL_SIDE = 4.5
+
+RESISTORS = {            # length in um, all 0.69 um wide
+    "rg1": 41.4, "rb1": 84.0, "rd1": 84.0,
+    "rs1": 22.8, "rs2": 22.8, "rg2": 41.3, "rb2": 41.3, "rd2": 41.3,
+    "rg3": 41.3,
+}
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+GROUP_GAP = 0.8          # diffusion gap between groups, under the 1.1 um p-well bridge
+RING_GAP_Y = 0.75        # diffusion to p+ ring, across the gate bar
+RING_GAP_X = 0.9         # diffusion to p+ ring, across the gate link
+CAP_GAP = 1.5
+WIDE_STRIP = 0.8
+TX_BUS_H = 10.0
+ANT_BUS_H = 10.0
+RX_BUS_H = 10.0
+VSS_BUS_H = 8.0
+DS_BUS_H = 7.0
+RES_PITCH = 2.2
+GRID = 0.005
+
+LAYER = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "hvi": (75, 20), "rpm": (86, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "hvntm": (125, 20), "boundary": (235, 4),
+}
+PIN_TYPE = 16
+
+# cut size, pitch, enclosure by the lower and upper layer
+VIA = {
+    "licon": (0.17, 0.40), "mcon": (0.17, 0.40), "via1": (0.15, 0.40),
+    "via2": (0.20, 0.80), "via3": (0.20, 0.80),
+}
+STACK = {"via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+
+cell = gdstk.Cell("sw_core")
+body_shapes = {}         # p-well name -> tap and diffusion boxes inside its deep n-well
+straps = []
+wells = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+    return (x0, y0, x1, y1)
+
+
+def cuts(layer, x0, y0, x1, y1, margin=0.0, avoid=None):
+    """Centred array of cuts inside a box, leaving out those that touch avoid."""
+    size, pitch = VIA[layer]
+    x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
+    nx = int((x1 - x0 - size) / pitch + 1e-6) + 1
+    ny = int((y1 - y0 - size) / pitch + 1e-6) + 1
+    if nx < 1 or ny < 1:
+        raise SystemExit(f"no room for {layer} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+    sx = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2)
+    sy = snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = sx + i * pitch, sy + j * pitch
+            if avoid and any(cx < a[2] and cx + size > a[0] and cy < a[3] and cy + size > a[1]
+                             for a in avoid):
+                continue
+            rect(layer, cx, cy, cx + size, cy + size)
+
+
+def plate(layers, x0, y0, x1, y1, avoid=None):
+    """Stacked metal plates with via arrays between neighbours."""
+    for layer in layers:
+        rect(layer, x0, y0, x1, y1)
+    for via, (lower, upper) in STACK.items():
+        if lower in layers and upper in layers:
+            cuts(via, x0, y0, x1, y1, margin=0.3, avoid=avoid)
+
+
+def label(text, layer, x, y):
+    number = LAYER[layer][0]
+    cell.add(gdstk.rectangle((snap(x) - 0.1, snap(y) - 0.1), (snap(x) + 0.1, snap(y) + 0.1),
+                             number, PIN_TYPE))
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=PIN_TYPE))
+
+
+def ring(layer, box, width):
+    x0, y0, x1, y1 = box
+    rect(layer, x0 - width, y0 - width, x1 + width, y0)
+    rect(layer, x0 - width, y1, x1 + width, y1 + width)
+    rect(layer, x0 - width, y0, x0, y1)
+    rect(layer, x1, y0, x1 + width, y1)
+
+
+def grow(box, d):
+    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
+
+
+def tap_ring(box, implant):
+    """Contacted tap ring of 0.29 um just outside box, li on top."""
+    ring("tap", box, 0.29)
+    ring(implant, grow(box, -0.125), 0.29 + 0.25)
+    ring("li", box, 0.29)
+    x0, y0, x1, y1 = grow(box, 0.29)
+    cuts("licon", x0 + 0.2, y0 + 0.06, x1 - 0.2, y0 + 0.23)
+    cuts("licon", x0 + 0.2, y1 - 0.23, x1 - 0.2, y1 - 0.06)
+    cuts("licon", x0 + 0.06, box[1] + 0.12, x0 + 0.23, box[3] - 0.12)
+    cuts("licon", x1 - 0.23, box[1] + 0.12, x1 - 0.06, box[3] - 0.12)
+    return grow(box, 0.29)
+
+
+def tie(box_side_x, y, x_to):
+    """mcon on a ring side at height y and a met1 wire from there to x_to."""
+    rect("mcon", box_side_x - 0.085, y - 0.085, box_side_x + 0.085, y + 0.085)
+    rect("met1", min(box_side_x - 0.145, x_to), y - 0.2, max(box_side_x + 0.145, x_to), y + 0.2)
+
+
+# -----------------------------------------------------------------------------
+# Finger group rows
+# -----------------------------------------------------------------------------
+def finger_row(name, x_left, y, groups, fingers, width, strips, roles, top_y, bottom_y,
+               deep_well):
+    """One row of finger groups, fingers vertical, with gate bars at both ends.
+
+    roles(k) gives 'up' or 'down' for every strip of group k: the strip's met2
+    runs into the bus whose edge is top_y or bottom_y.
+    """
+    group_w = sum(strips) + fingers * GATE_L
+    x_right = x_left + groups * group_w + (groups - 1) * GROUP_GAP
+    top = y + width
+    diffs = []
+
+    for k in range(groups):
+        gx = x_left + k * (group_w + GROUP_GAP)
+        diffs.append(rect("diff", gx, y, gx + group_w, top))
+        x = gx
+        for i, strip in enumerate(strips):
+            centre = x + strip / 2
+            rect("li", centre - 0.125, y + 0.04, centre + 0.125, top - 0.04)
+            cuts("licon", centre - 0.085, y + 0.12, centre + 0.085, top - 0.12)
+            cuts("mcon", centre - 0.085, y + 0.12, centre + 0.085, top - 0.12)
+            rect("met1", centre - 0.17, y + 0.06, centre + 0.17, top - 0.06)
+            cuts("via1", centre - 0.075, y + 0.15, centre + 0.075, top - 0.15)
+            rect("met2", centre - 0.17, y + 0.06, centre + 0.17, top - 0.06)
+            if roles(k)[i] == "up":
+                rect("met2", centre - WIDE_STRIP / 2, top - 0.06, centre + WIDE_STRIP / 2, top_y + 1.0)
+            else:
+                rect("met2", centre - WIDE_STRIP / 2, bottom_y - 1.0, centre + WIDE_STRIP / 2, y + 0.06)
+            x += strip
+            if i < fingers:
+                rect("poly", x, y - 0.53, x + GATE_L, top + 0.53)
+                for bar_y in (top + 0.28, y - 0.45):
+                    rect("licon", x + 0.165, bar_y, x + 0.335, bar_y + 0.17)
+                    rect("mcon", x + 0.165, bar_y, x + 0.335, bar_y + 0.17)
+                x += GATE_L
+
+    first_gate = x_left + strips[0]
+    last_gate = x_right - strips[-1]
+    for bar_y in (top + 0.2, y - 0.53):
+        rect("poly", first_gate, bar_y, last_gate, bar_y + 0.33)
+        rect("npc", first_gate + 0.065, bar_y - 0.02, last_gate - 0.065, bar_y + 0.35)
+        rect("li", first_gate + 0.085, bar_y + 0.05, last_gate - 0.085, bar_y + 0.28)
+        rect("met1", x_left - 0.5, bar_y + 0.02, x_right + 0.5, bar_y + 0.31)
+    rect("met1", x_left - 0.5, y - 0.51, x_left - 0.2, top + 0.51)
+    rect("met1", x_right + 0.2, y - 0.51, x_right + 0.5, top + 0.51)
+
+    rect("nsdm", x_left - 0.125, y - 0.125, x_right + 0.125, top + 0.125)
+    rect("hvntm", x_left - 0.185, y - 0.185, x_right + 0.185, top + 0.185)
+    inner = (x_left - RING_GAP_X, y - RING_GAP_Y, x_right + RING_GAP_X, top + RING_GAP_Y)
+    ptap = tap_ring(inner, "psdm")
+    outline = grow(ptap, 0.125)
+    info = {"x_left": x_left, "x_right": x_right, "y": y, "top": top, "ptap": ptap,
+            "inner": inner, "gate_link": (x_left - 0.35, x_right + 0.35)}
+
+    if deep_well:
+        nwell_inner = grow(ptap, 0.3)
+        ring("nwell", nwell_inner, 1.6)
+        dnwell = rect("dnwell", *grow(nwell_inner, 1.2))
+        ntap_inner = grow(nwell_inner, 0.655)
+        info["ntap"] = tap_ring(ntap_inner, "nsdm")
+        outline = grow(nwell_inner, 1.6)
+        body_shapes[name] = (diffs, ptap, inner)
+        wells[name] = {"dnwell": dnwell, "nwell_inner": nwell_inner, "ptap": ptap}
+    info["hvi"] = rect("hvi", *grow(outline, 0.6))
+    info["outline"] = info["hvi"]
+    return info
+
+
+def row_height(width, deep_well):
+    ring_out = RING_GAP_Y + 0.29 + (0.3 + 1.6 if deep_well else 0.125) + 0.6
+    return ring_out, width + 2 * ring_out
+
+
+def group_width(fingers, strips):
+    return sum(strips) + fingers * GATE_L
+
+
+# -----------------------------------------------------------------------------
+# Resistors
+# -----------------------------------------------------------------------------
+def resistor(x_right, y, length):
+    """Horizontal res_high_po of 0.69 um from x_right leftwards; returns head boxes."""
+    head = 2.08
+    x1 = x_right - head
+    x0 = x1 - length
+    rect("poly", x0 - head, y - 0.345, x_right, y + 0.345)
+    rect("polyres", x0, y - 0.345, x1, y + 0.345)
+    rect("rpm", x0 - head - 0.2, y - 0.635, x_right + 0.2, y + 0.635)
+    rect("psdm", x0 - head - 0.11, y - 0.455, x_right + 0.11, y + 0.455)
+    rect("npc", x0 - head - 0.095, y - 0.44, x_right + 0.095, y + 0.44)
+    heads = []
+    for end, outward in ((x0, -1), (x1, 1)):
+        far = end + outward * 2.0
+        rect("licon", end, y - 0.095, far, y + 0.095)
+        rect("li", end - outward * 0.08, y - 0.345, end + outward * 2.08, y + 0.345)
+        for i in range(6):
+            cx = end + outward * (0.02 + 0.085 + i * 0.36)
+            for cy in (y - 0.18, y + 0.18):
+                rect("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        heads.append(rect("met1", end - outward * 0.055, y - 0.295, end + outward * 2.05, y + 0.295))
+    return {"left": heads[0], "right": heads[1], "x0": x0 - head - 0.2}
+
+
+def wire(x0, x1, y, half=0.2, layer="met1"):
+    return rect(layer, x0, y - half, x1, y + half)
+
+
+def via_stack(x, y, layers=("via1",), half=0.25):
+    """Small via landing at (x, y) through the listed cuts."""
+    for via in layers:
+        lower, upper = STACK[via]
+        rect(lower, x - half, y - half, x + half, y + half)
+        rect(upper, x - half, y - half, x + half, y + half)
+        size = VIA[via][0]
+        rect(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# -----------------------------------------------------------------------------
+# Straps
+# -----------------------------------------------------------------------------
+def kit_sheet_ohms():
+    """Metal sheet resistance from the kit's Magic extraction rules, ohm per square."""
+    tech = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.tech")
+    sheet = {}
+    for line in open(tech):
+        found = re.match(r"\s*resist\s+\(allm(\d)\)/metal\d\s+(\d+)", line)
+        if found and f"met{found.group(1)}" not in sheet:
+            sheet[f"met{found.group(1)}"] = int(found.group(2)) / 1000.0
+    return sheet
+
+
+def strap(name, layers, length, width):
+    straps.append((name, layers, length, width))
+
+
+# -----------------------------------------------------------------------------
+# Stack, from the ground return up
+# -----------------------------------------------------------------------------
+def draw():
+    rx_strips = [RX_END_STRIP] + [SHARED_STRIP] * (RX_FINGERS - 1) + [RX_END_STRIP]
+    m1_strips = [SHARED_STRIP] * (M1_FINGERS + 1)
+    alternate = lambda k: ["up" if (i % 2 == 1) == (k % 2 == 0) else "down"
+                           for i in range(RX_FINGERS + 1)]
+    odd_up = lambda k: ["up" if i % 2 else "down" for i in range(RX_FINGERS + 1)]
+
+    cap_row_w = C1_UNITS * CAP_SIDE + (C1_UNITS - 1) * CAP_GAP
+    plate_x0, plate_x1 = -cap_row_w / 2 - 0.3, cap_row_w / 2 + 0.3
+
+    def centred(groups, fingers, strips):
+        w = groups * group_width(fingers, strips) + (groups - 1) * GROUP_GAP
+        return -w / 2, w
+
+    # VSS bus and M3
+    y = 0.0
+    m3_x, m3_w = centred(M3_GROUPS, RX_FINGERS, rx_strips)
+    vss_bus = (m3_x - 3.0, y, m3_x + m3_w + 3.0, y + VSS_BUS_H)
+    ring_out, height = row_height(RX_WIDTH, False)
+    m3_y = vss_bus[3] + 0.5 + ring_out
+    rx_bus_y0 = m3_y + RX_WIDTH + ring_out + 0.5
+    m3 = finger_row("m3", m3_x, m3_y, M3_GROUPS, RX_FINGERS, RX_WIDTH, rx_strips, odd_up,
+                    rx_bus_y0, vss_bus[3], False)
+    # body ties to the source strips on the lower ring side
+    x0, y0, x1, _ = m3["ptap"]
+    rect("met1", x0, y0, x1, y0 + 0.29)
+    cuts("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y0 + 0.23)
+    gx = m3_x
+    for k in range(M3_GROUPS):
+        x = gx
+        for i, strip in enumerate(rx_strips):
+            if i % 2 == 0:
+                c = x + strip / 2
+                cuts("via1", c - 0.3, y0 + 0.07, c + 0.3, y0 + 0.22)
+            x += strip + GATE_L
+        gx += group_width(RX_FINGERS, rx_strips) + GROUP_GAP
+
+    # RX bus and C2
+    rx_bus = (plate_x0, rx_bus_y0, plate_x1 + 3.0, rx_bus_y0 + RX_BUS_H)
+    plate(("met2", "met3", "met4"), *rx_bus)
+    plate(("met2", "met3"), *vss_bus)
+    c2_y0 = rx_bus[3] + 1.6
+    s_bus = (plate_x0, c2_y0 + CAP_SIDE + 0.5, plate_x1, c2_y0 + CAP_SIDE + 0.5 + DS_BUS_H)
+    cap_row(c2_y0, C2_UNITS, rx_bus[1], "down")
+    rect("met3", plate_x0, c2_y0 - 0.3, plate_x1, s_bus[3])
+    rect("met2", *s_bus)
+    cuts("via2", *s_bus, margin=0.3)
+
+    # M2 between its source and drain buses
+    m2_x, m2_w = centred(M2_GROUPS, RX_FINGERS, rx_strips)
+    ring_out, height = row_height(RX_WIDTH, True)
+    m2_y = s_bus[3] + 0.5 + ring_out
+    d_bus_y0 = m2_y + RX_WIDTH + ring_out + 0.5
+    d_bus = (plate_x0, d_bus_y0, plate_x1, d_bus_y0 + DS_BUS_H)
+    m2 = finger_row("m2", m2_x, m2_y, M2_GROUPS, RX_FINGERS, RX_WIDTH, rx_strips, alternate,
+                    d_bus[1], s_bus[3], True)
+
+    # D bus, Cbal and C1
+    c1_y0 = d_bus[3]
+    cbal = rect("capm", plate_x1 - 0.5 - CBAL_SIDE, c1_y0 - 1.0 - CBAL_SIDE,
+                plate_x1 - 0.5, c1_y0 - 1.0)
+    cuts("via3", *cbal, margin=0.3)
+    island_x = plate_x1 + 1.7
+    rect("met4", cbal[0] + 0.15, cbal[1] + 0.15, island_x + 0.5, cbal[3] - 0.15)
+    rect("met2", *d_bus)
+    cuts("via2", *d_bus, margin=0.3, avoid=[grow(cbal, 0.3)])
+    cap_row(c1_y0, C1_UNITS, None, "up")
+    rect("met3", plate_x0, d_bus[1], plate_x1, c1_y0 + CAP_SIDE + 0.3)
+    ant_bus_y0 = c1_y0 + CAP_SIDE + 1.6
+
+    # g2 to Cbal, from the right end of the M2 gate bars
+    g2_y = m2_y + RX_WIDTH / 2
+    island_y = (cbal[1] + cbal[3]) / 2
+    wire(m2["gate_link"][1], island_x + 0.25, g2_y)
+    via_stack(island_x, g2_y, ("via1",))
+    rect("met2", island_x - 0.25, g2_y - 0.25, island_x + 0.25, island_y + 0.5)
+    via_stack(island_x, island_y, ("via2", "via3"), half=0.5)
+
+    # ANT bus, M1 and TX bus
+    m1_x, m1_w = centred(M1_GROUPS, M1_FINGERS, m1_strips)
+    ring_out, height = row_height(M1_WIDTH, True)
+    ant_bus = (plate_x0, ant_bus_y0, plate_x1 + 3.0, ant_bus_y0 + ANT_BUS_H)
+    plate(("met2", "met3", "met4"), *ant_bus)
+    for k in range(C1_UNITS):
+        cx = -cap_row_w / 2 + k * (CAP_SIDE + CAP_GAP)
+        rect("met4", cx + 0.15, c1_y0 + 0.15, cx + CAP_SIDE - 0.15, ant_bus[1] + 1.0)
+    m1_y = ant_bus[3] + 0.5 + ring_out
+    tx_bus_y0 = m1_y + M1_WIDTH + ring_out + 0.5
+    tx_bus = (m1_x - 3.5, tx_bus_y0, m1_x + m1_w + 3.5, tx_bus_y0 + TX_BUS_H)
+    m1 = finger_row("m1", m1_x, m1_y, M1_GROUPS, M1_FINGERS, M1_WIDTH, m1_strips, odd_up,
+                    tx_bus[1], ant_bus[3], True)
+    plate(("met2", "met3", "met4"), *tx_bus)
+
+    # bias resistors, right ends next to their arrays
+    left_edge = plate_x0 - 3.0 - max(RESISTORS.values()) - 12.0
+    rails = {"VSS": left_edge + 8.0, "VDD33": left_edge + 5.5, "VBRX": left_edge + 3.0}
+    ties = []
+
+    def bias(res, array, y_res, x_target, rail=None, port=None):
+        r = resistor(array["outline"][0] - 1.5, y_res, RESISTORS[res])
+        wire(r["right"][0], x_target, y_res)
+        end = rails[rail] - 0.25 if rail else left_edge
+        wire(end, r["left"][2], y_res)
+        if rail:
+            via_stack(rails[rail], y_res, ("via1",))
+        if port:
+            label(port, "met1", left_edge + 0.5, y_res)
+        return r
+
+    def well_bias(array, prefix, number, y_mid, res_g, res_b, res_d, gate_port):
+        ptap_x = array["ptap"][0] + 0.145
+        ntap_x = array["ntap"][0] + 0.145
+        bias(res_g, array, y_mid, array["gate_link"][0], port=gate_port)
+        bias(res_b, array, y_mid - RES_PITCH, ptap_x, rail="VSS")
+        tie(ptap_x, y_mid - RES_PITCH, array["outline"][0] - 1.0)
+        bias(res_d, array, y_mid + RES_PITCH, ntap_x, rail="VDD33")
+        tie(ntap_x, y_mid + RES_PITCH, array["outline"][0] - 1.0)
+        label(f"PW{number}", "met1", array["outline"][0] - 1.2, y_mid - RES_PITCH)
+        label(f"DNW{number}", "met1", array["outline"][0] - 1.2, y_mid + RES_PITCH)
+        ties.append(y_mid)
+
+    well_bias(m1, "m1", 1, m1_y + M1_WIDTH / 2, "rg1", "rb1", "rd1", "VGTX")
+    well_bias(m2, "m2", 2, m2_y + RX_WIDTH / 2, "rg2", "rb2", "rd2", "VGRX")
+    bias("rg3", m3, m3_y + RX_WIDTH / 2, m3["gate_link"][0], rail="VBRX")
+
+    # Rs1 and Rs2, mirrored about the M2 centre line
+    for res, bus in (("rs1", d_bus), ("rs2", s_bus)):
+        y_mid = (bus[1] + bus[3]) / 2
+        r = resistor(plate_x0 - 3.0, y_mid, RESISTORS[res])
+        wire(r["right"][0], plate_x0 + 1.5, y_mid, half=0.4)
+        cuts("via1", plate_x0 + 0.3, y_mid - 0.4, plate_x0 + 1.5, y_mid + 0.4, margin=0.09)
+        wire(rails["VBRX"] - 0.25, r["left"][2], y_mid)
+        via_stack(rails["VBRX"], y_mid, ("via1",))
+
+    # rails and the ground return
+    top_tie = m1_y + M1_WIDTH / 2 + RES_PITCH
+    rect("met2", rails["VSS"] - 0.5, vss_bus[1], rails["VSS"] + 0.5, m1_y + M1_WIDTH / 2)
+    plate(("met2", "met3"), rails["VSS"] - 0.5, vss_bus[1], vss_bus[0], vss_bus[3])
+    rect("met2", rails["VDD33"] - 0.25, m2_y + RX_WIDTH / 2 + RES_PITCH - 0.25,
+         rails["VDD33"] + 0.25, top_tie + 0.25)
+    rect("met2", rails["VBRX"] - 0.25, m3_y + RX_WIDTH / 2 - 0.25,
+         rails["VBRX"] + 0.25, (d_bus[1] + d_bus[3]) / 2 + 0.25)
+
+    # ports
+    label("TX", "met2", 0.0, tx_bus[3] - 1.0)
+    label("ANT", "met2", ant_bus[2] - 1.0, (ant_bus[1] + ant_bus[3]) / 2)
+    label("RX", "met2", rx_bus[2] - 1.0, (rx_bus[1] + rx_bus[3]) / 2)
+    label("VSS", "met2", 0.0, vss_bus[1] + 1.0)
+    label("VDD33", "met2", rails["VDD33"], top_tie - 1.0)
+    label("VBRX", "met2", rails["VBRX"], m3_y + RX_WIDTH / 2 + 1.0)
+    for net, layer, (x, yy) in (("g1", "met1", (m1["gate_link"][0], m1["top"] + 0.365)),
+                                ("g2", "met1", (m2["gate_link"][0], m2["top"] + 0.365)),
+                                ("g3", "met1", (m3["gate_link"][0], m3["top"] + 0.365)),
+                                ("d2", "met2", (0.0, d_bus[1] + 1.0)),
+                                ("s2", "met2", (0.0, s_bus[3] - 1.0))):
+        cell.add(gdstk.Label(net, (snap(x), snap(yy)), layer=LAYER[layer][0], texttype=5))
+
+    bbox = (left_edge, vss_bus[1], island_x + 1.0, tx_bus[3])
+    rect("boundary", *bbox)
+
+    # strap geometry for the table
+    tx_w = tx_bus[2] - tx_bus[0]
+    strap("M1 drain bus (TX), port to array end", "met2+met3+met4", tx_w / 2, TX_BUS_H)
+    strap("M1 source bus (ANT), through to C1", "met2+met3+met4", ANT_BUS_H, m1_w)
+    strap("ANT bus, port to array centre", "met2+met3+met4", ant_bus[2], ANT_BUS_H)
+    strap("C1 top plate neck, each unit", "met4", 1.6, CAP_SIDE - 0.3)
+    strap("C1 to M2 drains (D bus)", "met2+met3", DS_BUS_H, m2_w)
+    strap("M2 sources to C2 (S bus)", "met2+met3", DS_BUS_H, m2_w)
+    strap("C2 top plate neck, each unit", "met4", 1.6, CAP_SIDE - 0.3)
+    strap("C2 to M3 drains (RX bus), through", "met2+met3+met4", RX_BUS_H, m3_w)
+    strap("RX bus, port to array centre", "met2+met3+met4", rx_bus[2], RX_BUS_H)
+    strap("M3 ground return (VSS bus), port to array end", "met2+met3",
+          (vss_bus[2] - vss_bus[0]) / 2, VSS_BUS_H)
+    strap("finger strip over 10 um diffusion, each", "met1+met2", M1_WIDTH, 0.34)
+    strap("finger strip over 5 um diffusion, each", "met1+met2", RX_WIDTH, 0.34)
+    return bbox
+
+
+def cap_row(y0, units, bus_y, direction):
+    """MIM units side by side on one bottom plate; top plates run to the bus."""
+    row_w = units * CAP_SIDE + (units - 1) * CAP_GAP
+    for k in range(units):
+        x0 = -row_w / 2 + k * (CAP_SIDE + CAP_GAP)
+        capm = rect("capm", x0, y0, x0 + CAP_SIDE, y0 + CAP_SIDE)
+        cuts("via3", *capm, margin=0.3)
+        if direction == "down":
+            rect("met4", x0 + 0.15, bus_y + RX_BUS_H - 1.0, x0 + CAP_SIDE - 0.15, y0 + CAP_SIDE - 0.15)
+
+
+# -----------------------------------------------------------------------------
+# Checks and reports
+# -----------------------------------------------------------------------------
+def check_bodies():
+    """Rebuild the p-well as Magic does (grow 0.13, close 0.42) and demand one piece per well."""
+    for name, (diffs, ptap, inner) in body_shapes.items():
+        box = lambda b: gdstk.rectangle(b[:2], b[2:])
+        shapes = [box(b) for b in diffs] + gdstk.boolean(box(ptap), box(inner), "not")
+        grown = gdstk.offset(shapes, 0.13, use_union=True)
+        closed = gdstk.offset(gdstk.offset(grown, 0.42, use_union=True), -0.42, use_union=True)
+        if len(closed) != 1:
+            raise SystemExit(f"{name}: the p-well splits into {len(closed)} pieces")
+        wells[name]["magic_pwell"] = closed
+
+
+def well_figures():
+    lines = []
+    for name, w in wells.items():
+        x0, y0, x1, y1 = w["dnwell"]
+        px0, py0, px1, py1 = w["nwell_inner"]
+        pwell = w["magic_pwell"]
+        lines.append(f"{name} dnwell          area {(x1 - x0) * (y1 - y0):9.1f} um2  "
+                     f"perim {2 * (x1 - x0 + y1 - y0):7.1f} um  ({x1 - x0:.2f} x {y1 - y0:.2f})")
+        lines.append(f"{name} p-well in ring  area {(px1 - px0) * (py1 - py0):9.1f} um2  "
+                     f"perim {2 * (px1 - px0 + py1 - py0):7.1f} um  ({px1 - px0:.2f} x {py1 - py0:.2f})")
+        lines.append(f"{name} Magic p-well    area {sum(p.area() for p in pwell):9.1f} um2  "
+                     f"perim {sum(p.perimeter() for p in pwell):7.1f} um")
+    return lines
+
+
+def strap_table():
+    sheet = kit_sheet_ohms()
+    rows = [f"{'strap':<48} {'layers':<16} {'L um':>7} {'W um':>7} {'squares':>8} {'ohm':>8}"]
+    for name, layers, length, width in straps:
+        parallel = 1.0 / sum(1.0 / sheet[m] for m in layers.split("+"))
+        squares = length / width
+        rows.append(f"{name:<48} {layers:<16} {length:7.1f} {width:7.1f} {squares:8.3f} "
+                    f"{squares * parallel:8.4f}")
+    rows.append("sheet resistance (ohm/sq, kit Magic rules): "
+                + ", ".join(f"{m} {v:.3f}" for m, v in sorted(sheet.items())))
+    return rows
+
+
+def write_png(path, bbox):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Rectangle
+
+    colours = [("dnwell", "#c8b4e0"), ("nwell", "#9f86c8"), ("diff", "#58b058"),
+               ("poly", "#d04040"), ("rpm", "#e0a040"), ("met2", "#6080e0"),
+               ("met3", "#40a0a0"), ("capm", "#e070c0"), ("met4", "#a0a0a0")]
+    width = bbox[2] - bbox[0]
+    height = bbox[3] - bbox[1]
+    figure, axes = plt.subplots(figsize=(6.4, 6.4 * height / width + 0.4), dpi=100)
+    for layer, colour in colours:
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) == LAYER[layer]:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                if layer in ("met2", "met4") and (x1 - x0) * (y1 - y0) < 2.0:
+                    continue
+                axes.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, color=colour,
+                                         alpha=0.45, linewidth=0))
+    axes.set_xlim(bbox[0], bbox[2])
+    axes.set_ylim(bbox[1], bbox[3])
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("sw_core, drawn by scripts/draw_core.py", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(out, exist_ok=True)
+    bbox = draw()
+    check_bodies()
+    library = gdstk.Library("sw_core", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(os.path.join(out, "sw_core.gds"))
+    width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
+    report = [f"cell {width:.2f} x {height:.2f} um, {width * height:.0f} um2", ""]
+    report += strap_table() + [""] + well_figures()
+    with open(os.path.join(out, "straps.txt"), "w") as handle:
+        handle.write("\n".join(report) + "\n")
+    print("\n".join(report))
+    write_png(os.path.join(out, "sw_core.png"), bbox)
+
+
+if __name__ == "__main__":
+    main()
