@@ -13,7 +13,7 @@ import gdstk
 # -----------------------------------------------------------------------------
 M1_GROUPS = 20
 M2_GROUPS = 20
-M3_GROUPS = 18
+M3_GROUPS = 8
 C1_UNITS = 6
 C2_UNITS = 6
 
@@ -39,10 +39,11 @@ RING_GAP_Y = 0.75        # diffusion to p+ ring, across the gate bar
 RING_GAP_X = 0.9         # diffusion to p+ ring, across the gate link
 CAP_GAP = 1.5
 WIDE_STRIP = 0.8
-TX_BUS_H = 10.0
-ANT_BUS_H = 10.0
-RX_BUS_H = 10.0
-VSS_BUS_H = 8.0
+STRIP_HOP = 1.0         # length of a finger strip that carries met2
+TX_BUS_H = 6.0
+ANT_BUS_H = 6.0
+RX_BUS_H = 7.0
+VSS_BUS_H = 10.0
 DS_BUS_H = 7.0
 RES_PITCH = 2.2
 GRID = 0.005
@@ -168,15 +169,18 @@ def finger_row(name, x_left, y, groups, fingers, width, strips, roles, top_y, bo
         x = gx
         for i, strip in enumerate(strips):
             centre = x + strip / 2
-            rect("li", centre - 0.125, y + 0.04, centre + 0.125, top - 0.04)
+            rect("li", centre - 0.085, y + 0.04, centre + 0.085, top - 0.04)
             cuts("licon", centre - 0.085, y + 0.12, centre + 0.085, top - 0.12)
             cuts("mcon", centre - 0.085, y + 0.12, centre + 0.085, top - 0.12)
-            rect("met1", centre - 0.17, y + 0.06, centre + 0.17, top - 0.06)
-            cuts("via1", centre - 0.075, y + 0.15, centre + 0.075, top - 0.15)
-            rect("met2", centre - 0.17, y + 0.06, centre + 0.17, top - 0.06)
+            rect("met1", centre - 0.13, y + 0.06, centre + 0.13, top - 0.06)
+            # met2 only at the bus end, to keep the TX to ANT side coupling on met1 alone
             if roles(k)[i] == "up":
+                cuts("via1", centre - 0.075, top - STRIP_HOP, centre + 0.075, top - 0.15)
+                rect("met2", centre - 0.17, top - STRIP_HOP - 0.09, centre + 0.17, top - 0.06)
                 rect("met2", centre - WIDE_STRIP / 2, top - 0.06, centre + WIDE_STRIP / 2, top_y + 1.0)
             else:
+                cuts("via1", centre - 0.075, y + 0.15, centre + 0.075, y + STRIP_HOP)
+                rect("met2", centre - 0.17, y + 0.06, centre + 0.17, y + STRIP_HOP + 0.09)
                 rect("met2", centre - WIDE_STRIP / 2, bottom_y - 1.0, centre + WIDE_STRIP / 2, y + 0.06)
             x += strip
             if i < fingers:
@@ -281,8 +285,9 @@ def kit_sheet_ohms():
     return sheet
 
 
-def strap(name, layers, length, width):
-    straps.append((name, layers, length, width))
+def strap(name, layers, length, width, parallel=1, distributed=False):
+    """A conductor of the RF path; distributed feed along its length counts one third."""
+    straps.append((name, layers, length, width * parallel * (3 if distributed else 1)))
 
 
 # -----------------------------------------------------------------------------
@@ -328,7 +333,7 @@ def draw():
     # RX bus and C2
     rx_bus = (plate_x0, rx_bus_y0, plate_x1 + 3.0, rx_bus_y0 + RX_BUS_H)
     plate(("met2", "met3", "met4"), *rx_bus)
-    plate(("met2", "met3"), *vss_bus)
+    plate(("met2", "met3", "met4"), *vss_bus)
     c2_y0 = rx_bus[3] + 1.6
     s_bus = (plate_x0, c2_y0 + CAP_SIDE + 0.5, plate_x1, c2_y0 + CAP_SIDE + 0.5 + DS_BUS_H)
     cap_row(c2_y0, C2_UNITS, rx_bus[1], "down")
@@ -382,7 +387,8 @@ def draw():
     plate(("met2", "met3", "met4"), *tx_bus)
 
     # bias resistors, right ends next to their arrays
-    left_edge = plate_x0 - 3.0 - max(RESISTORS.values()) - 12.0
+    reach = lambda array, res: array["outline"][0] - 1.5 - RESISTORS[res] - 4.36
+    left_edge = min(reach(m1, "rb1"), reach(m1, "rd1"), reach(m2, "rg2"), reach(m3, "rg3")) - 9.0
     rails = {"VSS": left_edge + 8.0, "VDD33": left_edge + 5.5, "VBRX": left_edge + 3.0}
     ties = []
 
@@ -425,7 +431,7 @@ def draw():
     # rails and the ground return
     top_tie = m1_y + M1_WIDTH / 2 + RES_PITCH
     rect("met2", rails["VSS"] - 0.5, vss_bus[1], rails["VSS"] + 0.5, m1_y + M1_WIDTH / 2)
-    plate(("met2", "met3"), rails["VSS"] - 0.5, vss_bus[1], vss_bus[0], vss_bus[3])
+    rect("met2", rails["VSS"] - 0.5, vss_bus[1], vss_bus[0] + 0.5, vss_bus[1] + 2.0)
     rect("met2", rails["VDD33"] - 0.25, m2_y + RX_WIDTH / 2 + RES_PITCH - 0.25,
          rails["VDD33"] + 0.25, top_tie + 0.25)
     rect("met2", rails["VBRX"] - 0.25, m3_y + RX_WIDTH / 2 - 0.25,
@@ -449,20 +455,28 @@ def draw():
     rect("boundary", *bbox)
 
     # strap geometry for the table
-    tx_w = tx_bus[2] - tx_bus[0]
-    strap("M1 drain bus (TX), port to array end", "met2+met3+met4", tx_w / 2, TX_BUS_H)
-    strap("M1 source bus (ANT), through to C1", "met2+met3+met4", ANT_BUS_H, m1_w)
-    strap("ANT bus, port to array centre", "met2+met3+met4", ant_bus[2], ANT_BUS_H)
+    outer_unit = cap_row_w / 2 - CAP_SIDE / 2
+    strap("TX bus, port to M1 end", "met2+met3+met4", (tx_bus[2] - tx_bus[0]) / 2, TX_BUS_H)
+    strap("ANT bus, M1 to C1, across", "met2+met3+met4", ANT_BUS_H, m1_w)
+    strap("ANT bus, M1 end to outer C1 unit", "met2+met3+met4", outer_unit - m1_w / 2, ANT_BUS_H)
     strap("C1 top plate neck, each unit", "met4", 1.6, CAP_SIDE - 0.3)
-    strap("C1 to M2 drains (D bus)", "met2+met3", DS_BUS_H, m2_w)
-    strap("M2 sources to C2 (S bus)", "met2+met3", DS_BUS_H, m2_w)
+    strap("D bus, C1 to M2 drains, across", "met2+met3", DS_BUS_H, m2_w)
+    strap("S bus, M2 sources to C2, across", "met2+met3", DS_BUS_H, m2_w)
     strap("C2 top plate neck, each unit", "met4", 1.6, CAP_SIDE - 0.3)
-    strap("C2 to M3 drains (RX bus), through", "met2+met3+met4", RX_BUS_H, m3_w)
-    strap("RX bus, port to array centre", "met2+met3+met4", rx_bus[2], RX_BUS_H)
-    strap("M3 ground return (VSS bus), port to array end", "met2+met3",
-          (vss_bus[2] - vss_bus[0]) / 2, VSS_BUS_H)
-    strap("finger strip over 10 um diffusion, each", "met1+met2", M1_WIDTH, 0.34)
-    strap("finger strip over 5 um diffusion, each", "met1+met2", RX_WIDTH, 0.34)
+    strap("RX bus, C2 to M3 drains, across", "met2+met3+met4", RX_BUS_H, m3_w)
+    strap("RX bus, outer C2 unit to M3 end", "met2+met3+met4", outer_unit - m3_w / 2, RX_BUS_H)
+    strap("VSS bus, port to M3 end", "met2+met3+met4", m3_w / 2 + 3.0, VSS_BUS_H)
+    run_m1 = tx_bus[1] + 1.0 - m1["top"]
+    run_rx = m2["y"] - s_bus[3] + 1.0
+    strap("M1 TX strips over fingers, 40 in parallel", "met1+met2", M1_WIDTH, 0.34, 40, True)
+    strap("M1 TX strips to bus, 40 in parallel", "met2", run_m1, WIDE_STRIP, 40)
+    strap("M1 ANT strips over fingers, 60 in parallel", "met1+met2", M1_WIDTH, 0.34, 60, True)
+    strap("M2 D or S strips over fingers, 70 in parallel", "met1+met2", RX_WIDTH, 0.34, 70, True)
+    strap("M2 D or S strips to bus, 70 in parallel", "met2", run_rx, WIDE_STRIP, 70)
+    strap(f"M3 RX strips over fingers, {3 * M3_GROUPS} in parallel", "met1+met2", RX_WIDTH, 0.34,
+          3 * M3_GROUPS, True)
+    strap(f"M3 VSS strips over fingers, {4 * M3_GROUPS} in parallel", "met1+met2", RX_WIDTH, 0.34,
+          4 * M3_GROUPS, True)
     return bbox
 
 
@@ -509,11 +523,11 @@ def well_figures():
 
 def strap_table():
     sheet = kit_sheet_ohms()
-    rows = [f"{'strap':<48} {'layers':<16} {'L um':>7} {'W um':>7} {'squares':>8} {'ohm':>8}"]
+    rows = [f"{'strap':<48} {'layers':<16} {'L um':>7} {'W um':>8} {'squares':>8} {'ohm':>8}"]
     for name, layers, length, width in straps:
         parallel = 1.0 / sum(1.0 / sheet[m] for m in layers.split("+"))
         squares = length / width
-        rows.append(f"{name:<48} {layers:<16} {length:7.1f} {width:7.1f} {squares:8.3f} "
+        rows.append(f"{name:<48} {layers:<16} {length:7.1f} {width:8.1f} {squares:8.3f} "
                     f"{squares * parallel:8.4f}")
     rows.append("sheet resistance (ohm/sq, kit Magic rules): "
                 + ", ".join(f"{m} {v:.3f}" for m, v in sorted(sheet.items())))
@@ -562,6 +576,13 @@ def main():
     report += strap_table() + [""] + well_figures()
     with open(os.path.join(out, "straps.txt"), "w") as handle:
         handle.write("\n".join(report) + "\n")
+    with open(os.path.join(out, "wells.txt"), "w") as handle:
+        handle.write("# array pwell_area_um2 pwell_perim_um dnwell_area_um2 dnwell_perim_um\n")
+        for name, w in sorted(wells.items()):
+            px0, py0, px1, py1 = w["nwell_inner"]
+            x0, y0, x1, y1 = w["dnwell"]
+            handle.write(f"{name} {(px1 - px0) * (py1 - py0):.2f} {2 * (px1 - px0 + py1 - py0):.2f} "
+                         f"{(x1 - x0) * (y1 - y0):.2f} {2 * (x1 - x0 + y1 - y0):.2f}\n")
     print("\n".join(report))
     write_png(os.path.join(out, "sw_core.png"), bbox)
 
