@@ -1,52 +1,54 @@
 * =============================================================================
 * ps2dn_junction.spice    substrate to deep n-well junction
 * =============================================================================
-* The kit's own card leaves a series resistance of 900e-12 ohm scaled by area in
-* the diode, and ngspice 45 then finds a singular matrix and an operating point
-* of kilovolts (doc/notes/kit-dnw-diode-rs.rst). This card carries the kit's
-* parameters and corner variables unchanged, with the series resistance left out.
+* The kit's card is split in two. The diode keeps the kit's DC terms without
+* the series resistance, which stalls ngspice (doc/notes/kit-dnw-diode-rs.rst).
+* The depletion capacitance is a linear capacitor evaluated with the kit's
+* cj, mj, pb, cjsw, mjsw, php and tlevc 1 temperature terms at the well bias
+* vreverse, because ngspice 45 pumps DC through any diode junction charge under
+* a large RF swing (doc/notes/well-junction-charge.rst). cap_scale sets the
+* share of that capacitance the card carries.
 
-.subckt ps2dn_junction A C area=1 perim=1
+.subckt ps2dn_junction A C area=1 perim=1 cap_scale=1 vreverse=3.3
+
+* depletion capacitance at vreverse
+c1 A C c={cap_scale*(
++   area*sw_dnw_sub_cj*1e-12*(1+0.0016157*(temper-27))
++     *(1+vreverse/(0.5348-0.0025003*(temper-27)))**(-0.49)
++ + perim*8.1664e-16*sw_func_dnw_sub_cj*(1+0.0008*(temper-27))
++     *(1+vreverse/(0.5348-0.001675*(temper-27)))**(-0.20024))}
+
+* DC terms
 d1 A C ps2dn_card area={area} pj={perim}
-.model ps2dn_card d 
+.model ps2dn_card d
 + level = 3
 + tlevc = 1
-+ area = 1e12
-+ cj = {sw_dnw_sub_cj*1e-12}
-+ mj = 0.49
-+ pb = 0.5348
-+ cjsw = {8.1664e-010*1e-6*sw_func_dnw_sub_cj}
-+ mjsw = 0.20024
-+ php = 0.5348
-+ cta = 0.0016157
-+ ctp = 0.0008
-+ tpb = 0.0025003
-+ tphp = 0.001675
-+ js = 6.1049e-017
-+ jsw = 8.1115e-016
-+ n = 1.0791
-+ ik = {2.08e-009/1e-12}
-+ ikr = {0/1e-12}
-+ bv = {16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
-+ ibv = 0.00106
-+ trs = 0
-+ eg = 1.17
-+ xti = 1.0
-+ tref = 30
-+ tcv = 0
-+ gap1 = 0.000473
-+ gap2 = 1110
-+ ttt1 = 0
-+ ttt2 = 0
-+ tm1 = 0
-+ tm2 = 0
-+ lm = 0
-+ lp = 0
-+ wm = 0
-+ wp = 0
-+ xm = 0
-+ xoi = 10000
-+ xom = 10000
-+ xp = 0
-+ xw = 0
++ area  = 1e12
++ js    = 6.1049e-017
++ jsw   = 8.1115e-016
++ n     = 1.0791
++ ik    = {2.08e-009/1e-12}
++ ikr   = {0/1e-12}
++ bv    = {16.95/(1+0.2*(sw_func_dnw_sub_cj-1))}
++ ibv   = 0.00106
++ trs   = 0
++ eg    = 1.17
++ xti   = 1.0
++ tref  = 30
++ tcv   = 0
++ gap1  = 0.000473
++ gap2  = 1110
++ ttt1  = 0
++ ttt2  = 0
++ tm1   = 0
++ tm2   = 0
++ lm    = 0
++ lp    = 0
++ wm    = 0
++ wp    = 0
++ xm    = 0
++ xoi   = 10000
++ xom   = 10000
++ xp    = 0
++ xw    = 0
 .ends ps2dn_junction

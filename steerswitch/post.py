@@ -32,6 +32,7 @@ def sparams_figures(folder):
 # -----------------------------------------------------------------------------
 SWEEP_DBM = (12, 14, 16, 18, 20, 22, 24)
 STRESS_DBM = (18, 21)
+SUPPLY_DBM = (12, 18)
 WINDOW_CYCLES = 20
 
 DEVICES = {
@@ -62,6 +63,13 @@ def _stress(vectors, start, stop):
     return peaks
 
 
+def _supply_and_wells(vectors, power, start, stop):
+    supply = tone.window_mean(*vectors["i(vdd33)"], start, stop)
+    return {f"idd33_{power}dbm_ua": -supply * 1e6,
+            f"pw1_{power}dbm_v": tone.window_mean(*vectors["v(xdut.pw1)"], start, stop),
+            f"pw2_{power}dbm_v": tone.window_mean(*vectors["v(xdut.pw2)"], start, stop)}
+
+
 def compression_figures(folder):
     deck = read_deck(folder)
     figures = {}
@@ -90,6 +98,8 @@ def compression_figures(folder):
                 value for name, value in peaks.items() if not name.endswith("vds"))
             figures[f"vds_stress_{power}dbm_v"] = max(
                 value for name, value in peaks.items() if name.endswith("vds"))
+        if power in SUPPLY_DBM:
+            figures.update(_supply_and_wells(vectors, power, start, stop))
 
     point, is_bound, drop = compression.p1db(input_dbm, output_dbm)
     figures["p1db_dbm"] = point
