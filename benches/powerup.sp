@@ -73,7 +73,7 @@ foreach order 1 0
     alterparam first33 = $order
     reset
     tran 1n 42u 0 10n
-    wrdata powerup_{$order}_{$run}.txt v(vdd33) v(vdd18) v(txen) v(rxen) v(xdut.vgtx) v(xdut.vgrx) v(xdut.vbrx) i(vdd33) i(vdd18)
+    wrdata powerup_{$order}_{$run}.txt v(vdd33) v(vdd18) v(txen) v(rxen) v(xdut.vgtx) v(xdut.vgrx) v(xdut.vbrx) i(vdd33) i(vdd18) v(ant) v(tx) v(rx)
     destroy all
   end
 end

@@ -11,12 +11,16 @@
 
 .subckt ps2dn_junction A C area=1 perim=1 cap_scale=1 vreverse=3.3
 
-* depletion capacitance at vreverse
-c1 A C c={cap_scale*(
-+   area*sw_dnw_sub_cj*1e-12*(1+0.0016157*(temper-27))
-+     *(1+vreverse/(0.5348-0.0025003*(temper-27)))**(-0.49)
-+ + perim*8.1664e-16*sw_func_dnw_sub_cj*(1+0.0008*(temper-27))
-+     *(1+vreverse/(0.5348-0.001675*(temper-27)))**(-0.20024))}
+* Depletion capacitance at vreverse, with the kit's tlevc 1 terms about 27 C.
+* The capacitor carries them as tc1 and tc2, fitted exactly at -40, 27 and
+* 85 C, because an expression in temper turns it into a behavioural element.
+.func cap_at(dt) {area*sw_dnw_sub_cj*1e-12*(1+0.0016157*dt)*(1+vreverse/(0.5348-0.0025003*dt))**(-0.49)
++   + perim*8.1664e-16*sw_func_dnw_sub_cj*(1+0.0008*dt)*(1+vreverse/(0.5348-0.001675*dt))**(-0.20024)}
+.param rise_hot  = {cap_at(58)/cap_at(0) - 1}
+.param rise_cold = {cap_at(-67)/cap_at(0) - 1}
+.param tc_second = {(rise_hot/58 + rise_cold/67)/125}
+.param tc_first  = {rise_hot/58 - tc_second*58}
+c1 A C {cap_scale*cap_at(0)} tc1={tc_first} tc2={tc_second}
 
 * DC terms
 d1 A C ps2dn_card area={area} pj={perim}

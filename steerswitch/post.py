@@ -202,10 +202,32 @@ def function_figures(folder):
 LEVEL_SHARE = 0.1
 SETTLE_BEFORE_CHECK_S = 50e-9
 CURRENT_WINDOW_S = 1e-6
+RF_PORTS = ("ant", "tx", "rx")
 
 
 def _expected(vgtx_high, vgrx_high, vbrx_high, supply):
     return np.array([vgtx_high, vgrx_high, vbrx_high], float) * supply
+
+
+def port_dc(vectors, start, stop):
+    """Largest settled DC over the RF ports in [start, stop], as (port, volts)."""
+    levels = {}
+    for port in RF_PORTS:
+        name = f"v({port})"
+        if name not in vectors:
+            raise MeasurementError(f"{name} is not saved")
+        level = tone.window_mean(*vectors[name], start, stop)
+        if not np.isfinite(level):
+            raise MeasurementError(f"{name} is not a number in {start:.4e} to {stop:.4e} s")
+        levels[port] = level
+    port = max(levels, key=lambda name: abs(levels[name]))
+    return port, levels[port]
+
+
+def _state_name(mode, order_33_first, vdd18_absent, check):
+    order = "VDD33 first" if order_33_first else "VDD18 first"
+    state = "VDD18 absent" if vdd18_absent else mode
+    return f"{state}, {order}, checkpoint {check * 1e6:.1f} us"
 
 
 def powerup_figures(folder):
@@ -213,6 +235,7 @@ def powerup_figures(folder):
     checks = [parameter(deck, name) for name in ("t_b", "t_c", "t_d", "t_a2", "t_drop", "t_end")]
     second_supply = parameter(deck, "t_second")
     margins, absent_margins, currents = [], [], []
+    worst_dc = (0.0, None)
     files = sorted(Path(folder).glob("powerup_*_*.txt"))
     if len(files) != 8:
         raise MeasurementError(f"expected 8 power-up runs, found {len(files)}")
@@ -240,11 +263,18 @@ def powerup_figures(folder):
             supplied = sum(tone.window_mean(*vectors[name], at - CURRENT_WINDOW_S, at)
                            for name in ("i(vdd33)", "i(vdd18)"))
             currents.append(-supplied * 1e6)
+
+            port, level = port_dc(vectors, at - CURRENT_WINDOW_S, at)
+            if worst_dc[1] is None or abs(level) > abs(worst_dc[0]):
+                worst_dc = (level, f"{port.upper()}, {_state_name(mode, order_33_first, vdd18_absent, check)}"
+                                   f", {path.name}")
     if not absent_margins:
         raise MeasurementError("no checkpoint with VDD18 absent")
+    print(f"largest RF-port DC {worst_dc[0] * 1e3:.4g} mV on {worst_dc[1]}", file=sys.stderr)
     return {"level_margin_v": float(min(margins)), "vdd18_absent_margin_v": float(min(absent_margins)),
             "idd_ua": float(max(currents)),
-            "idd_least_ua": float(min(currents))}
+            "idd_least_ua": float(min(currents)),
+            "rf_port_dc_mv": abs(worst_dc[0]) * 1e3}
 
 
 # -----------------------------------------------------------------------------

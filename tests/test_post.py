@@ -1,6 +1,7 @@
 # =============================================================================
 # test_post.py    bench post-processing on missing and garbled runs
 # =============================================================================
+import numpy as np
 import pytest
 
 from steerswitch import MeasurementError, deck, post
@@ -38,3 +39,25 @@ def test_deck_parameters_and_vectors():
 def test_ports_follow_portnum():
     text = "vrx rx 0 dc 0 portnum 3\nvant ant 0 dc 0 portnum 1\nvtx tx 0 dc 0 portnum 2\n"
     assert deck.port_names(text) == ["ANT", "TX", "RX"]
+
+
+def _ports(ant, tx, rx):
+    time = np.linspace(0, 2e-6, 2001)
+    ripple = 1e-3 * np.sin(2 * np.pi * 5e6 * time)
+    return {"v(ant)": (time, ant + ripple), "v(tx)": (time, tx + 0 * time), "v(rx)": (time, rx + ripple)}
+
+
+def test_port_dc_known_answer():
+    port, level = post.port_dc(_ports(0.2e-3, -0.7e-3, 0.1e-3), 1e-6, 2e-6)
+    assert port == "tx"
+    assert level == pytest.approx(-0.7e-3, abs=1e-9)
+
+
+def test_port_dc_garbled_fails():
+    vectors = _ports(0.0, 0.0, 0.0)
+    vectors["v(rx)"][1][1500] = np.nan
+    with pytest.raises(MeasurementError):
+        post.port_dc(vectors, 1e-6, 2e-6)
+    del vectors["v(ant)"]
+    with pytest.raises(MeasurementError):
+        post.port_dc(vectors, 1e-6, 2e-6)

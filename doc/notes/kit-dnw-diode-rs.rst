@@ -16,3 +16,5 @@ The junctions are now ip/pw2dn_junction.spice and ip/ps2dn_junction.spice. Each 
 parameters and corner variables unchanged, without the series resistance. With them the
 compression bench runs eight transients in 59 s at tt. The p-well offset at hot corners that
 tx-hot-pwell-offset.rst reports came from the same card.
+The cards were later split into a capacitance-free diode and a linear capacitor
+(well-junction-charge.rst).

@@ -64,6 +64,12 @@ the bias is a card parameter, vreverse, at the nominal 3.3 V. A second parameter
 (default 1), scales the capacitor, so that the level above the extracted core can keep only the DC
 terms. A linear capacitor conserves charge exactly in ngspice.
 
+The temperature terms are carried by the capacitor's own tc1 and tc2, fitted to the kit's
+expression exactly at -40, 27 and 85 C (within 0.07 % at 0 and 50 C). A first version wrote the
+value as an expression in temper, which ngspice turns into a behavioural capacitor (an E source,
+a C and a B source). The power-up bench then stopped at 0.16 ns with "timestep too small" on that
+E source, and the compression deck ran 10 % slower.
+
 The card's capacitance was compared by AC analysis at 2.44 GHz with the previous card, which holds
 the kit's values line for line apart from the series resistance.
 
