@@ -6,11 +6,11 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/steerswitch.toml
 CORNER  ?= tt
-BENCHES := sparams compression settling function powerup devtable
+BENCHES := sparams compression settling function powerup devtable junction
 
 export TMPDIR := /tmp
 
-.PHONY: all venv decode decode-update test signoff check budget $(BENCHES) clean
+.PHONY: all venv decode decode-update test signoff check budget crossings $(BENCHES) clean
 
 all: venv decode
 
@@ -48,6 +48,10 @@ check: test signoff
 
 budget: venv
 	$(PYTHON) model/budget.py
+
+# Crossings of the specification's ranges, outside CI; build/crossings/summary.md
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # One bench at one corner: make settling CORNER=ss_cold
 $(BENCHES): all
