@@ -36,7 +36,7 @@ DESIGN = {
     "dnw2_area":    1763,    "dnw2_perim": 168,
     "cap_units":    6,       # C1 and C2 each, squares of cap_side_um
     "cap_side_um":  28.5,
-    "w3_um":        540,     # rx_shunt, 18 groups of 6 x 5 um
+    "w3_um":        240,     # rx_shunt, 8 groups of 6 x 5 um
     "rg3_l_um":     41.3,
 }
 
