@@ -3,17 +3,21 @@
 * =============================================================================
 * Each replica is a res_high_po into an nfet_g5v0d10v5 gate, driven from the
 * control it copies, so its delay follows Rg*Cg of the switch over corners with
-* a margin of two or more in time.
+* a margin of about two in time. A diode-connected nfet across each resistor
+* charges the replica within a few ns on the edge where its switch turns on,
+* so a pin pulse shorter than the switch's own edge still leaves the replica
+* reporting the switch on. The resistor alone sets the slow edge.
 
 .subckt interlock TX TX_N RX VGTX VGRX VBRX TX_ON RX_ON RX_ON_N VDD33 VSS
 
 * -----------------------------------------------------------------------------
 * Replica of M1 gate, falling
 * -----------------------------------------------------------------------------
-* 180 um of res_high_po into 200 um2 of gate: trips about twice as late as
-* a 40 ns gate falls through 0.7 V
-xr_gtx   VGTX dgtx VSS sky130_fd_pr__res_high_po w=0.35 l=180
+* 140 um of res_high_po into 200 um2 of gate: after TX falls, M2's gate
+* rises past 0.5 V 2.0 to 2.3 times as late as M1 leaves conduction
+xr_gtx   VGTX dgtx VSS sky130_fd_pr__res_high_po w=0.35 l=140
 xc_gtx   VSS  dgtx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
+xf_gtx   VGTX VGTX dgtx VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * strong nfet, weak pfet: trips low, near the switch threshold
 xn_gtx   gtx_off dgtx VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=1    as=1    pd=5    ps=5
 xp_gtx   gtx_off dgtx VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -24,6 +28,7 @@ xp_gtx   gtx_off dgtx VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   ad=0
 * 100 um: M2 and M3 gates are faster than M1 gate
 xr_grx   VGRX dgrx VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xc_grx   VSS  dgrx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
+xf_grx   VGRX VGRX dgrx VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xn_grx   grx_off dgrx VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=1    as=1    pd=5    ps=5
 xp_grx   grx_off dgrx VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   ad=0.21 as=0.21 pd=1.84 ps=1.84
 
@@ -32,6 +37,8 @@ xp_grx   grx_off dgrx VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   ad=0
 * -----------------------------------------------------------------------------
 xr_brx   VBRX dbrx VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xc_brx   VSS  dbrx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
+* M3's replica reports M3 on, so its fast edge is the falling one
+xf_brx   dbrx dbrx VBRX VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * weak nfet, strong pfet: trips high, with M3 well on
 xn_brx   brx_off dbrx VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   ad=0.21 as=0.21 pd=1.84 ps=1.84
 xp_brx   brx_off dbrx VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=2    as=2    pd=9    ps=9

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from steerswitch import MeasurementError, compression, settling, sparams, tone, touchstone
+from steerswitch import MeasurementError, compression, overlap, settling, sparams, tone, touchstone
 from steerswitch.deck import load_vectors, parameter, port_names, read_deck
 
 CARRIER_HZ = 2.44e9
@@ -138,7 +138,66 @@ def turnaround_figures(folder):
     power = tone.load_dbm(amplitudes)
     peak = float(np.max(power))
     final = float(np.mean(power[centres > centres[-1] - FINAL_WINDOW_S]))
-    return {"pa_rx_peak_dbm": peak, "pa_rx_final_dbm": final, "pa_rx_overshoot_db": peak - final}
+    figures = {"pa_rx_peak_dbm": peak, "pa_rx_final_dbm": final, "pa_rx_overshoot_db": peak - final}
+    figures.update(pulse_figures(folder, deck))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Both series switches conducting after short mode pulses
+# -----------------------------------------------------------------------------
+# TXEN pulses from RX and RXEN pulses from TX, widths in ns
+PULSE_WIDTHS_NS = {"tx": (60, 80, 95, 105, 120, 150), "rx": (100, 150, 170, 200, 230)}
+SERIES = (DEVICES["m1"], DEVICES["m2"])
+
+
+def pulse_figures(folder, deck):
+    expected = {f"pulse_{mode}_{width}.txt" for mode, widths in PULSE_WIDTHS_NS.items() for width in widths}
+    found = {path.name for path in Path(folder).glob("pulse_*.txt")}
+    if found != expected:
+        missing, extra = sorted(expected - found), sorted(found - expected)
+        raise MeasurementError(f"pulse runs differ from the expected set: missing {missing}, extra {extra}")
+
+    figures = {}
+    for mode, widths in PULSE_WIDTHS_NS.items():
+        for width in widths:
+            vectors = load_vectors(folder, deck, f"pulse_{mode}_{width}.txt")
+            time, values = overlap.on_common_axis(vectors, [name for triple in SERIES for name in triple])
+            figures[f"{mode}_pulse_{width}_both_on_ns"] = overlap.both_conduct_s(
+                time, values[:3], values[3:]) * 1e9
+    figures["both_on_ns"] = max(figures.values())
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Interlock waits on whole edges
+# -----------------------------------------------------------------------------
+def _leaves_and_enters(folder, deck, file_name, leaving, entering):
+    """Times after the edge at which `leaving` stops conducting and the gate of `entering` rises
+    past the same threshold, the point that its replica sets."""
+    edge = parameter(deck, "t_edge")
+    vectors = load_vectors(folder, deck, file_name)
+    names = [name for triple in SERIES for name in triple]
+    time, values = overlap.on_common_axis(vectors, names)
+    margins = {device: overlap.conduction_margin(time, *values[3 * index:3 * index + 3])
+               for index, device in enumerate(("m1", "m2"))}
+    after = time > edge
+    off = overlap.first_crossing(time[after], -margins[leaving][after])
+    gate = values[0 if entering == "m1" else 3]
+    on = overlap.first_crossing(time[after], gate[after] - overlap.CONDUCTS_V)
+    return off - edge, on - edge
+
+
+def interlock_wait_figures(folder):
+    deck = read_deck(folder)
+    figures = {}
+    for case, leaving, entering in (("tx_rx", "m1", "m2"), ("rx_tx", "m2", "m1")):
+        off, on = _leaves_and_enters(folder, deck, f"wait_{case}.txt", leaving, entering)
+        figures[f"{case}_{leaving}_off_ns"] = off * 1e9
+        figures[f"{case}_{entering}_gate_on_ns"] = on * 1e9
+        figures[f"{case}_gap_ns"] = (on - off) * 1e9
+        figures[f"{case}_wait_ratio"] = on / off
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -242,6 +301,7 @@ def powerup_figures(folder):
 # -----------------------------------------------------------------------------
 BENCHES = {"sparams": sparams_figures, "compression": compression_figures,
            "settling": settling_figures, "turnaround": turnaround_figures,
+           "interlock_wait": interlock_wait_figures,
            "function": function_figures,
            "powerup": powerup_figures}
 
