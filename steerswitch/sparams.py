@@ -63,4 +63,5 @@ def figures(tx_mode, rx_mode):
         "rx_iso_band_worst_db": float(np.min(_in_band(rx_mode, rx_isolation))),
         "tx_return_loss_db": _at_centre(tx_mode, -transmission_db(tx_mode, "TX", "TX")),
         "rx_return_loss_db": _at_centre(rx_mode, -transmission_db(rx_mode, "ANT", "ANT")),
+        "rx_port_return_loss_db": _at_centre(rx_mode, -transmission_db(rx_mode, "RX", "RX")),
     }
