@@ -54,7 +54,7 @@ alterparam tx_before=1
 alterparam rx_before=0
 alterparam tx_during=0
 alterparam rx_during=1
-foreach width 100 150 170 200 230
+foreach width 110 125 140 160 200
   alterparam width=$width
   reset
   tran 0.1n 0.45u 0 0.25n

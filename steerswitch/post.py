@@ -147,7 +147,7 @@ def turnaround_figures(folder):
 # Both series switches conducting after short mode pulses
 # -----------------------------------------------------------------------------
 # TXEN pulses from RX and RXEN pulses from TX, widths in ns
-PULSE_WIDTHS_NS = {"tx": (60, 80, 95, 105, 120, 150), "rx": (100, 150, 170, 200, 230)}
+PULSE_WIDTHS_NS = {"tx": (60, 80, 95, 105, 120, 150), "rx": (110, 125, 140, 160, 200)}
 SERIES = (DEVICES["m1"], DEVICES["m2"])
 
 
