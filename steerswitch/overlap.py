@@ -43,6 +43,21 @@ def both_conduct_s(time, first, second, threshold=CONDUCTS_V):
     return float(np.sum(inside) + np.sum(np.where(crossing, share * step, 0.0)))
 
 
+def closest_gap_s(time, first, second, threshold=CONDUCTS_V):
+    """Shortest time between a sample where one device conducts and one where the other does.
+
+    Zero when they conduct together, None when either never conducts.
+    """
+    time = np.asarray(time, float)
+    one = time[conduction_margin(time, *first, threshold) > 0]
+    other = time[conduction_margin(time, *second, threshold) > 0]
+    if one.size == 0 or other.size == 0:
+        return None
+    index = np.clip(np.searchsorted(other, one), 1, other.size - 1) if other.size > 1 else np.zeros(one.size, int)
+    nearest = np.minimum(np.abs(one - other[index]), np.abs(one - other[np.maximum(index - 1, 0)]))
+    return float(np.min(nearest))
+
+
 def first_crossing(time, values):
     """First time at which `values` rises through zero, interpolated; it must start below."""
     time, values = np.asarray(time, float), np.asarray(values, float)

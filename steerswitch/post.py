@@ -158,14 +158,20 @@ def pulse_figures(folder, deck):
         missing, extra = sorted(expected - found), sorted(found - expected)
         raise MeasurementError(f"pulse runs differ from the expected set: missing {missing}, extra {extra}")
 
-    figures = {}
+    figures, gaps = {}, []
     for mode, widths in PULSE_WIDTHS_NS.items():
         for width in widths:
             vectors = load_vectors(folder, deck, f"pulse_{mode}_{width}.txt")
             time, values = overlap.on_common_axis(vectors, [name for triple in SERIES for name in triple])
             figures[f"{mode}_pulse_{width}_both_on_ns"] = overlap.both_conduct_s(
                 time, values[:3], values[3:]) * 1e9
+            gap = overlap.closest_gap_s(time, values[:3], values[3:])
+            if gap is not None:
+                gaps.append(gap * 1e9)
     figures["both_on_ns"] = max(figures.values())
+    if not gaps:
+        raise MeasurementError("no pulse run turned the second switch on")
+    figures["closest_gap_ns"] = min(gaps)
     return figures
 
 

@@ -89,3 +89,14 @@ def test_garbled_pulse_run_fails(tmp_path):
             (tmp_path / f"pulse_{mode}_{width}.txt").write_text("0 1 2\nnot numbers\n")
     with pytest.raises(MeasurementError):
         post.pulse_figures(tmp_path, (tmp_path / "run.sp").read_text())
+
+
+def test_closest_gap():
+    falling = ramp(20e-9, 40e-9, VDD, 0.0)
+    rising = ramp(60e-9, 80e-9, 0.0, VDD)
+    gap = overlap.closest_gap_s(TIME, (falling, ZERO, ZERO), (rising, ZERO, ZERO))
+    share = overlap.CONDUCTS_V / VDD
+    assert gap == pytest.approx(20e-9 + 20e-9 * 2 * share, abs=2.01e-9)
+    late = ramp(40e-9, 60e-9, 0.0, VDD)
+    assert overlap.closest_gap_s(TIME, (falling, ZERO, ZERO), (late, ZERO, ZERO)) == pytest.approx(0.0, abs=1.01e-9)
+    assert overlap.closest_gap_s(TIME, (falling, ZERO, ZERO), (ZERO, ZERO, ZERO)) is None
