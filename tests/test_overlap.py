@@ -97,6 +97,6 @@ def test_closest_gap():
     gap = overlap.closest_gap_s(TIME, (falling, ZERO, ZERO), (rising, ZERO, ZERO))
     share = overlap.CONDUCTS_V / VDD
     assert gap == pytest.approx(20e-9 + 20e-9 * 2 * share, abs=2.01e-9)
-    late = ramp(40e-9, 60e-9, 0.0, VDD)
-    assert overlap.closest_gap_s(TIME, (falling, ZERO, ZERO), (late, ZERO, ZERO)) == pytest.approx(0.0, abs=1.01e-9)
+    late = ramp(30e-9, 50e-9, 0.0, VDD)
+    assert overlap.closest_gap_s(TIME, (falling, ZERO, ZERO), (late, ZERO, ZERO)) == 0.0
     assert overlap.closest_gap_s(TIME, (falling, ZERO, ZERO), (ZERO, ZERO, ZERO)) is None
