@@ -222,9 +222,9 @@ def finger_row(name, x_left, y, groups, fingers, width, strips, roles, top_y, bo
     return info
 
 
-def row_height(width, deep_well):
-    ring_out = RING_GAP_Y + 0.29 + (0.3 + 1.6 if deep_well else 0.125) + 0.6
-    return ring_out, width + 2 * ring_out
+def ring_reach(deep_well):
+    """Distance from a row's diffusion edge to the outside of its high-voltage implant."""
+    return RING_GAP_Y + 0.29 + (0.3 + 1.6 if deep_well else 0.125) + 0.6
 
 
 def group_width(fingers, strips):
@@ -311,7 +311,7 @@ def draw():
     y = 0.0
     m3_x, m3_w = centred(M3_GROUPS, RX_FINGERS, rx_strips)
     vss_bus = (m3_x - 3.0, y, m3_x + m3_w + 3.0, y + VSS_BUS_H)
-    ring_out, height = row_height(RX_WIDTH, False)
+    ring_out = ring_reach(False)
     m3_y = vss_bus[3] + 0.5 + ring_out
     rx_bus_y0 = m3_y + RX_WIDTH + ring_out + 0.5
     m3 = finger_row("m3", m3_x, m3_y, M3_GROUPS, RX_FINGERS, RX_WIDTH, rx_strips, odd_up,
@@ -343,7 +343,7 @@ def draw():
 
     # M2 between its source and drain buses
     m2_x, m2_w = centred(M2_GROUPS, RX_FINGERS, rx_strips)
-    ring_out, height = row_height(RX_WIDTH, True)
+    ring_out = ring_reach(True)
     m2_y = s_bus[3] + 0.5 + ring_out
     d_bus_y0 = m2_y + RX_WIDTH + ring_out + 0.5
     d_bus = (plate_x0, d_bus_y0, plate_x1, d_bus_y0 + DS_BUS_H)
@@ -373,7 +373,7 @@ def draw():
 
     # ANT bus, M1 and TX bus
     m1_x, m1_w = centred(M1_GROUPS, M1_FINGERS, m1_strips)
-    ring_out, height = row_height(M1_WIDTH, True)
+    ring_out = ring_reach(True)
     ant_bus = (plate_x0, ant_bus_y0, plate_x1 + 3.0, ant_bus_y0 + ANT_BUS_H)
     plate(("met2", "met3", "met4"), *ant_bus)
     for k in range(C1_UNITS):
@@ -390,7 +390,6 @@ def draw():
     reach = lambda array, res: array["outline"][0] - 1.5 - RESISTORS[res] - 4.36
     left_edge = min(reach(m1, "rb1"), reach(m1, "rd1"), reach(m2, "rg2"), reach(m3, "rg3")) - 9.0
     rails = {"VSS": left_edge + 8.0, "VDD33": left_edge + 5.5, "VBRX": left_edge + 3.0}
-    ties = []
 
     def bias(res, array, y_res, x_target, rail=None, port=None):
         r = resistor(array["outline"][0] - 1.5, y_res, RESISTORS[res])
@@ -403,7 +402,7 @@ def draw():
             label(port, "met1", left_edge + 0.5, y_res)
         return r
 
-    def well_bias(array, prefix, number, y_mid, res_g, res_b, res_d, gate_port):
+    def well_bias(array, number, y_mid, res_g, res_b, res_d, gate_port):
         ptap_x = array["ptap"][0] + 0.145
         ntap_x = array["ntap"][0] + 0.145
         bias(res_g, array, y_mid, array["gate_link"][0], port=gate_port)
@@ -413,10 +412,9 @@ def draw():
         tie(ntap_x, y_mid + RES_PITCH, array["outline"][0] - 1.0)
         label(f"PW{number}", "met1", array["outline"][0] - 1.2, y_mid - RES_PITCH)
         label(f"DNW{number}", "met1", array["outline"][0] - 1.2, y_mid + RES_PITCH)
-        ties.append(y_mid)
 
-    well_bias(m1, "m1", 1, m1_y + M1_WIDTH / 2, "rg1", "rb1", "rd1", "VGTX")
-    well_bias(m2, "m2", 2, m2_y + RX_WIDTH / 2, "rg2", "rb2", "rd2", "VGRX")
+    well_bias(m1, 1, m1_y + M1_WIDTH / 2, "rg1", "rb1", "rd1", "VGTX")
+    well_bias(m2, 2, m2_y + RX_WIDTH / 2, "rg2", "rb2", "rd2", "VGRX")
     bias("rg3", m3, m3_y + RX_WIDTH / 2, m3["gate_link"][0], rail="VBRX")
 
     # Rs1 and Rs2, mirrored about the M2 centre line
@@ -456,26 +454,29 @@ def draw():
 
     # strap geometry for the table
     outer_unit = cap_row_w / 2 - CAP_SIDE / 2
-    strap("TX bus, port to M1 end", "met2+met3+met4", (tx_bus[2] - tx_bus[0]) / 2, TX_BUS_H)
+    strap("TX bus, port to M1 end", "met2+met3+met4", (tx_bus[2] - tx_bus[0]) / 2, TX_BUS_H,
+          distributed=True)
     strap("ANT bus, M1 to C1, across", "met2+met3+met4", ANT_BUS_H, m1_w)
-    strap("ANT bus, M1 end to outer C1 unit", "met2+met3+met4", outer_unit - m1_w / 2, ANT_BUS_H)
+    strap("ANT bus, M1 end to outer C1 unit", "met2+met3+met4", outer_unit - m1_w / 2, ANT_BUS_H,
+          distributed=True)
     strap("C1 top plate neck, each unit", "met4", 1.6, CAP_SIDE - 0.3)
     strap("D bus, C1 to M2 drains, across", "met2+met3", DS_BUS_H, m2_w)
     strap("S bus, M2 sources to C2, across", "met2+met3", DS_BUS_H, m2_w)
     strap("C2 top plate neck, each unit", "met4", 1.6, CAP_SIDE - 0.3)
     strap("RX bus, C2 to M3 drains, across", "met2+met3+met4", RX_BUS_H, m3_w)
-    strap("RX bus, outer C2 unit to M3 end", "met2+met3+met4", outer_unit - m3_w / 2, RX_BUS_H)
-    strap("VSS bus, port to M3 end", "met2+met3+met4", m3_w / 2 + 3.0, VSS_BUS_H)
+    strap("RX bus, outer C2 unit to M3 end", "met2+met3+met4", outer_unit - m3_w / 2, RX_BUS_H,
+          distributed=True)
+    strap("VSS bus, port to M3 end", "met2+met3+met4", m3_w / 2 + 3.0, VSS_BUS_H, distributed=True)
     run_m1 = tx_bus[1] + 1.0 - m1["top"]
     run_rx = m2["y"] - s_bus[3] + 1.0
-    strap("M1 TX strips over fingers, 40 in parallel", "met1+met2", M1_WIDTH, 0.34, 40, True)
+    strap("M1 TX strips over fingers, 40 in parallel", "met1", M1_WIDTH, 0.26, 40, True)
     strap("M1 TX strips to bus, 40 in parallel", "met2", run_m1, WIDE_STRIP, 40)
-    strap("M1 ANT strips over fingers, 60 in parallel", "met1+met2", M1_WIDTH, 0.34, 60, True)
-    strap("M2 D or S strips over fingers, 70 in parallel", "met1+met2", RX_WIDTH, 0.34, 70, True)
+    strap("M1 ANT strips over fingers, 60 in parallel", "met1", M1_WIDTH, 0.26, 60, True)
+    strap("M2 D or S strips over fingers, 70 in parallel", "met1", RX_WIDTH, 0.26, 70, True)
     strap("M2 D or S strips to bus, 70 in parallel", "met2", run_rx, WIDE_STRIP, 70)
-    strap(f"M3 RX strips over fingers, {3 * M3_GROUPS} in parallel", "met1+met2", RX_WIDTH, 0.34,
+    strap(f"M3 RX strips over fingers, {3 * M3_GROUPS} in parallel", "met1", RX_WIDTH, 0.26,
           3 * M3_GROUPS, True)
-    strap(f"M3 VSS strips over fingers, {4 * M3_GROUPS} in parallel", "met1+met2", RX_WIDTH, 0.34,
+    strap(f"M3 VSS strips over fingers, {4 * M3_GROUPS} in parallel", "met1", RX_WIDTH, 0.26,
           4 * M3_GROUPS, True)
     return bbox
 
