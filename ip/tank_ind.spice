@@ -7,7 +7,7 @@
 * below 1/(omega^2 Coff1) because the series resistor of a Q 10 coil lowers
 * its parallel susceptance by 1/(1 + 1/Q^2).
 .subckt tank_ind A B
-.param ld = 16.65n
+.param ld = 12.5n
 .param rs = {2*3.14159265*2.44e9*ld/10}
 l1     A   mid {ld}
 r1     mid B   {rs}

@@ -1,6 +1,12 @@
 * =============================================================================
 * well_junctions.spice    deep n-well junctions of M1 and M2
 * =============================================================================
+* The extracted core already holds Magic's fixed well capacitors (M1: 187 fF
+* p-well to deep n-well, 236 fF deep n-well to substrate; M2: 152 fF and
+* 212 fF), and no junction device. The p-well cards here add the share that
+* brings each series chain to the kit's value at 3.3 V reverse (M1 128 fF,
+* M2 131 fF), and the substrate cards carry DC terms only, so nothing is
+* counted twice (doc/notes/core-layout.rst). Areas are the drawn ones.
 .include pw2dn_junction.spice
 .include ps2dn_junction.spice
 
@@ -9,16 +15,15 @@
 * -----------------------------------------------------------------------------
 * M1 wells
 * -----------------------------------------------------------------------------
-* Two rows of ten groups at 6.5 um x 12 um pitch, p-well 67 x 27 um,
-* deep n-well 72 x 32 um including the n-well ring
-xdpw1 PW1 DNW1 pw2dn_junction area=1809 perim=188
-xdps1 VSS DNW1 ps2dn_junction area=2304 perim=208
+* 94 fF of the card's 357 fF
+xdpw1 PW1 DNW1 pw2dn_junction area=1473.2 perim=257.7 cap_scale=0.263
+xdps1 VSS DNW1 ps2dn_junction area=1788.2 perim=267.3 cap_scale=0
 
 * -----------------------------------------------------------------------------
 * M2 wells
 * -----------------------------------------------------------------------------
-* p-well 38 x 40 um around a 4 x 5 array of groups, deep n-well 1.5 um larger each side
-xdpw2 PW2 DNW2 pw2dn_junction area=1520 perim=156
-xdps2 VSS DNW2 ps2dn_junction area=1763 perim=168
+* 189 fF of the card's 310 fF
+xdpw2 PW2 DNW2 pw2dn_junction area=1165.7 perim=318.9 cap_scale=0.610
+xdps2 VSS DNW2 ps2dn_junction area=1554.1 perim=328.5 cap_scale=0
 
 .ends well_junctions
