@@ -5,8 +5,9 @@ PYTHON_VERSION ?= python3
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/steerswitch.toml
+CONFIGS := signoff/sw_core.toml signoff/steerswitch.toml
 CORNER  ?= tt
-BENCHES := sparams compression settling function powerup devtable junction
+BENCHES := sparams compression settling turnaround function powerup devtable junction
 
 export TMPDIR := /tmp
 
@@ -52,8 +53,9 @@ layout-update: layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them failed.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
