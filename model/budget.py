@@ -102,10 +102,10 @@ def interlock_wait(corner):
         missing = [name for name in names if name not in table]
         if missing:
             sys.exit(f"interlock_wait at {corner}: missing {', '.join(missing)}")
-        off, on = (table[name] * 1e-9 for name in names)
-        rows[f"{label}: {leaving.upper()} off"] = off
-        rows[f"{label}: {entering.upper()} gate on"] = on
-        rows[f"{label}: ratio"] = on / off * 1e-9
+        off, on = (table[name] for name in names)
+        rows[f"{label}: {leaving.upper()} off, ns"] = off
+        rows[f"{label}: {entering.upper()} gate on, ns"] = on
+        rows[f"{label}: ratio"] = on / off
     return rows
 
 
@@ -299,7 +299,7 @@ def main():
                 {"M1 gate, Rg1 Cg1": 40, "M2 gate": 30, "M3 gate": 30,
                  "M2 D and S, (Rs/2)(C1+C2+Cj)": 140, "M1 p-well": 100, "M1 deep n-well": 100,
                  "M2 p-well": 100, "M2 deep n-well": 100})
-    print_table("Interlock wait from the edge, ns (ratio: gate on over off)", waits, CORNERS, 1e9, 1,
+    print_table("Interlock wait from the edge, replica against the previous gate", waits, CORNERS, 1, 1,
                 {"TX to RX: ratio": 2.0, "RX to TX: ratio": 2.0})
 
     worst = max(abs(agreement[c][f"{mode} loss, difference"]) for c in CORNERS for mode in ("TX", "RX"))
