@@ -116,9 +116,15 @@ Result
 The junction bench (benches/junction.sp, 2.5 V sine through 1 pF, 2 ps step) reads the cards'
 mean current. With the previous cards it read 78 nA at tt and 46 to 193 nA over the five corners.
 With the split cards it reads 0.03 to 0.41 nA, held under 10 nA by the project row
-well_junction_dc. The compression bench at tt now reads 0.033 uA at 12 dBm and 0.046 uA at
-18 dBm from VDD33, with M1's p-well at 1.0 and 0.6 mV and M2's at 0.3 and 2.3 mV. The 400 ns run at
-12 dBm reads 0.019 uA, M1's p-well at 1.2 mV and both deep n-wells at 3.300 V. The compression
-figures (gain, P1dB bound, stress within 0.03 V) are unchanged, and the compression deck takes
-92 s at tt against 84 s before. All figures are schematic, from `signoff sim` runs at this
-revision.
+well_junction_dc.
+
+The whole switch is not clean yet. With the first version of the split cards (the behavioural
+capacitor) the compression bench at tt read 0.033 uA at 12 dBm and 0.046 uA at 18 dBm from VDD33,
+with M1's p-well at 1.0 and 0.6 mV, and a 400 ns run at 12 dBm read 0.019 uA with both deep
+n-wells at 3.300 V. With the committed cards (plain capacitors with tc1 and tc2, the same values
+at 27 C) the compression bench at tt reads 1.54 uA at 12 dBm and 4.76 uA at 18 dBm, with M1's
+p-well at +0.159 and +0.235 V and M2's at +0.064 and +0.148 V (previous cards: 6.42 and 1.26 uA,
++0.169 and +0.026 V). The cards now hold no charge of their own, so the remaining DC comes from
+elsewhere on the wells, most likely the body junctions of M1 and M2 in the kit's MOS model, and is
+open. The compression deck takes 74 s at tt with the committed cards (84 s before). All figures
+are schematic, from `signoff sim` runs at this revision.
