@@ -69,14 +69,14 @@ Every figure below was made by `make crossings`, which runs
 ``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 -j 1`` for each bench
 and crossing, two at a time, and writes build/crossings/summary.md. The Rows column gives the
 verdicts that the run printed for the rows on that bench. The benches took about 2 s (junction),
-5 s (sparams), 32 s (powerup) and 150 s (settling) a crossing.
+3 s (sparams), 30 s (powerup) and 150 to 180 s (settling) a crossing.
 
 The S-parameter bench reads the band centre in both modes.
 
 .. list-table:: sparams at 2.44 GHz
    :header-rows: 1
 
-The settling bench reads the time to 0.1 dB after each mode change. A crossing marked not run had not finished when this document was written.
+The settling bench reads the time to 0.1 dB after each mode change.
 
 * - Crossing
      - TX loss (dB)
@@ -164,32 +164,33 @@ The junction bench reads the mean current of M1's two deep n-well junction cards
      - 0.098
      - 1 met
    * - ss_cold_passives_low
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.245
+     - 0.025
+     - 0.149
+     - 0.245
+     - 0.080
+     - 1 met
    * - ff_hot_passives_high
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.450
+     - 0.034
+     - 0.264
+     - 0.450
+     - 0.140
+     - 1 met
    * - ff_cold_passives_high
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.356
+     - 0.095
+     - 0.034
+     - 0.356
+     - 0.116
+     - 1 met
 
 
 4. Findings
 ===========
 
-Every row that these benches carry was met at every crossing that was run. RX return loss falls
+Every row that these benches carry was met at every crossing. Settling is slowest at
+ff_hot_passives_high (0.451 us on TX to RX), within the 1 us limit and the plan's 0.5 us target. RX return loss falls
 to 9.3 dB at ss_hot_passives_low and 9.7 dB at ss_cold_passives_low (10.1 dB at ss_cold_typ),
 which carries no row but bears on the RX-mode match. The RF-port DC stays below 3e-5 mV and the
 junction cards below 0.5 nA at every crossing. The compression and function benches were not run
