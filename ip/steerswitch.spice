@@ -1,8 +1,9 @@
 * =============================================================================
 * steerswitch.spice    2.4 GHz SPDT T/R switch, top level
 * =============================================================================
-* Wire loads are estimates until the core is extracted. RF nets: about 150 um of
-* 10 um wide met3/met4 to the pads. Control nets: about 300 um of 1 um met2.
+* The core is drawn and extracted. The runs from its ports to the pads and from
+* the control chain to the core are not drawn, so they stay estimates. RF: about
+* 150 um of 10 um wide met3/met4 to each pad. Controls: about 300 um of 1 um met2.
 .include sw_core.spice
 .include well_junctions.spice
 .include tank_ind.spice
@@ -23,7 +24,7 @@ xtank tx_core ant_core tank_ind
 xctrl TXEN RXEN vgtx vgrx vbrx VDD33 VDD18 VSS ctrl
 
 * ----------------------------------------------------------------------------
-* RF wiring estimates
+* Pad-side RF runs, estimated
 * ----------------------------------------------------------------------------
 rw_ant ANT ant_core 0.3
 cw_ant ant_core VSS 40f
@@ -33,7 +34,7 @@ rw_rx  RX  rx_core  0.3
 cw_rx  rx_core  VSS 40f
 
 * ----------------------------------------------------------------------------
-* Control wiring estimates
+* Control runs to the core, estimated
 * ----------------------------------------------------------------------------
 rw_vgtx vgtx vgtx_core 10
 cw_vgtx vgtx_core VSS 25f

@@ -3,9 +3,10 @@
 * =============================================================================
 
 * The inductor sits outside the drawn core, so it is the one ideal element of
-* the IP. Ld resonates the 253 fF of M1 off at 2.44 GHz (tt). It is set 1 %
-* below 1/(omega^2 Coff1) because the series resistor of a Q 10 coil lowers
-* its parallel susceptance by 1/(1 + 1/Q^2).
+* the IP. Ld resonates the off capacitance of the extracted M1 with its buses,
+* about 0.34 pF at tt against 0.25 pF on the schematic, because the TX and ANT
+* strips couple 65 fF across the array. 12.5 nH gave the highest RX-mode
+* isolation at tt in a sweep of 11 to 16.65 nH (doc/notes/tank-retune.rst).
 .subckt tank_ind A B
 .param ld = 12.5n
 .param rs = {2*3.14159265*2.44e9*ld/10}
