@@ -59,7 +59,8 @@ signoff: all
 
 check: test signoff
 
-budget: venv
+# Budget of the extracted core from model/budget.toml, outside CI
+budget: all
 	$(PYTHON) model/budget.py
 
 # Crossings of the specification's ranges, outside CI; build/crossings/summary.md

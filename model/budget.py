@@ -1,48 +1,26 @@
 #!/usr/bin/env python3
 # =============================================================================
-# budget.py    loss and settling budget of the switch core
+# budget.py    loss and settling budget of the extracted switch core
 # =============================================================================
-"""Loss shares at 2.44 GHz and bias time constants, from the device tables."""
+"""Loss shares at 2.44 GHz on the extracted core, bias time constants and replica waits."""
 
-import cmath
+import argparse
 import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "fs_cold", "ff_hot"]
+MODES = ("tx", "rx")
 
-# -----------------------------------------------------------------------------
-# Design values
-# -----------------------------------------------------------------------------
-# Widths in um, poly lengths in um at w = 0.69 um, diode areas in um^2.
-DESIGN = {
-    "w1_um":        800,     # tx_switch, 20 groups of 4 x 10 um
-    "rg1_l_um":     41.4,
-    "rb1_l_um":     84.0,
-    "rd1_l_um":     84.0,
-    "pw1_area":     1809,    "pw1_perim":  188,
-    "dnw1_area":    2304,    "dnw1_perim": 208,
-    "ld_h":         16.65e-9,
-    "q_ind":        10.0,
-    "w2_um":        600,     # rx_switch, 20 groups of 6 x 5 um
-    "rs_l_um":      22.8,    # Rs1 and Rs2 each
-    "rg2_l_um":     41.3,
-    "rb2_l_um":     41.3,
-    "rd2_l_um":     41.3,
-    "pw2_area":     1520,    "pw2_perim":  156,
-    "dnw2_area":    1763,    "dnw2_perim": 168,
-    "cap_units":    6,       # C1 and C2 each, squares of cap_side_um
-    "cap_side_um":  28.5,
-    "w3_um":        240,     # rx_shunt, 8 groups of 6 x 5 um
-    "rg3_l_um":     41.3,
-}
-
-# Pad-side wiring of each RF port, as estimated in ip/steerswitch.spice
-WIRE_OHM = 0.3
-WIRE_F = 40e-15
+EXTRACTED = ROOT / "build/extracted/sw_core.spice"
+TOP = ROOT / "ip/steerswitch.spice"
+TANK = ROOT / "ip/tank_ind.spice"
+WELLS = ROOT / "ip/well_junctions.spice"
 
 # Largest difference allowed between the budget's totals and the sparams bench
 AGREEMENT_DB = 0.1
@@ -50,22 +28,52 @@ AGREEMENT_DB = 0.1
 FREQ = 2.44e9
 OMEGA = 2 * math.pi * FREQ
 Z0 = 50.0
+FF = 1e-15
+
+# Nets held at a fixed potential by the level above
+AC_GROUND = {"VSS", "VGTX", "VGRX", "VBRX", "VDD33"}
+
+# Device groups as model/arrays.py names them
+GROUPS = {
+    "m1": "M1", "m2": "M2", "m3": "M3",
+    "mim_ANT_d2": "C1", "mim_RX_s2": "C2", "mim_g2_d2": "Cbal",
+    "res_VGTX_g1": "Rg1", "res_PW1_VSS": "Rb1", "res_DNW1_VDD33": "Rd1",
+    "res_VBRX_d2": "Rs1", "res_VBRX_s2": "Rs2", "res_VGRX_g2": "Rg2",
+    "res_PW2_VSS": "Rb2", "res_DNW2_VDD33": "Rd2", "res_VBRX_g3": "Rg3",
+    "wells1": "M1 well cards", "wells2": "M2 well cards",
+}
+
+# Loss shares: which elements dissipate into which row
+TX_SHARES = {
+    "Ron1":                     ["M1"],
+    "RX branch loading ANT":    ["M2", "M3", "C1", "C2", "Cbal", "Rs1", "Rs2", "Rg2", "Rb2",
+                                 "Rd2", "Rg3", "M2 well cards", "port RX"],
+    "M1 wells and bias R":      ["M1 well cards", "Rg1", "Rb1", "Rd1"],
+    "Ld across M1":             ["tank"],
+    "port wiring":              ["pad TX", "pad ANT", "pad RX"],
+}
+RX_SHARES = {
+    "Ron2":                     ["M2", "Cbal"],
+    "C1 and C2":                ["C1", "C2"],
+    "tank and M1":              ["tank", "M1", "M1 well cards", "Rg1", "Rb1", "Rd1", "port TX"],
+    "Rs1, Rs2, M3 off":         ["Rs1", "Rs2", "M3", "Rg3"],
+    "M2 gate and wells":        ["Rg2", "Rb2", "Rd2", "M2 well cards"],
+    "port wiring":              ["pad TX", "pad ANT", "pad RX"],
+}
 
 FIGURES = [
-    "ron_w_ohm_um", "coff_w_ff_um", "qoff", "cshunt_w_ff_um", "cg_on_w_ff_um",
-    "cg_off_w_ff_um", "cj_pw_w_ff_um", "ron_rx_w_ohm_um", "coff_bias_w_ff_um",
-    "cshunt_bias_w_ff_um", "coff3_w_ff_um", "qoff3", "pw2dn_area_ff_um2",
-    "pw2dn_perim_ff_um", "ps2dn_area_ff_um2", "ps2dn_perim_ff_um",
+    "ron_w_ohm_um", "cg_on_w_ff_um", "cg_off_w_ff_um", "cj_pw_w_ff_um", "ron_rx_w_ohm_um",
+    "pw2dn_area_ff_um2", "pw2dn_perim_ff_um", "ps2dn_area_ff_um2", "ps2dn_perim_ff_um",
     "hpo_ohm_per_um", "hpo_head_ohm", "mim_area_ff_um2", "mim_perim_ff_um",
 ]
 
 
 # -----------------------------------------------------------------------------
-# Device table
+# Bench runs
 # -----------------------------------------------------------------------------
-def bench_figures(bench, corner):
+def bench_figures(config, bench, corner):
     """The figures that `signoff sim` prints for one bench at one corner."""
-    command = ["signoff", "sim", "signoff/steerswitch.toml", bench, "--corner", corner]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = run.stdout + run.stderr
     if run.returncode != 0 or "Error" in text:
@@ -75,8 +83,17 @@ def bench_figures(bench, corner):
     if line is None:
         sys.exit(f"{bench} printed no figures at {corner}:\n{text}")
 
+    # The summary line is cut short, so a long list is read from the run's own log.
+    if " and " in line.rsplit(",", 1)[-1]:
+        log = ROOT / f"build/signoff/{Path(config).stem}.sim.{bench}/spec/{bench}/{corner}/command.log"
+        if not log.is_file():
+            sys.exit(f"{bench} at {corner}: no log {log}")
+        items = [l for l in log.read_text().splitlines() if "=" in l]
+    else:
+        items = line.split(":", 1)[1].split(",")
+
     table = {}
-    for item in line.split(":", 1)[1].split(","):
+    for item in items:
         name, _, value = item.strip().partition("=")
         if not re.fullmatch(r"[-+]?[0-9.]+([eE][-+]?[0-9]+)?", value.strip()):
             sys.exit(f"{bench} at {corner}: unparsed figure {item!r}")
@@ -85,16 +102,44 @@ def bench_figures(bench, corner):
 
 
 def device_table(corner):
-    table = bench_figures("devtable", corner)
+    table = bench_figures("signoff/steerswitch.toml", "devtable", corner)
     missing = [name for name in FIGURES if name not in table]
     if missing:
         sys.exit(f"devtable at {corner}: missing {', '.join(missing)}")
     return table
 
 
+def admittances(corner):
+    """Admittance matrix of each device group in each mode, in siemens."""
+    table = bench_figures("model/budget.toml", "arrays", corner)
+    found = {}
+    for name, value in table.items():
+        match = re.fullmatch(r"y_(\w+)_(tx|rx)_(\w+?)_(\w+?)_(ms|ff)", name)
+        if not match:
+            sys.exit(f"arrays at {corner}: unparsed figure {name}")
+        group, mode, to_net, from_net, part = match.groups()
+        entry = found.setdefault((group, mode), {}).setdefault((to_net, from_net), 0j)
+        found[group, mode][to_net, from_net] = entry + (value * 1e-3 if part == "ms"
+                                                         else 1j * OMEGA * value * FF)
+
+    groups = {}
+    for (group, mode), entries in found.items():
+        if group not in GROUPS:
+            sys.exit(f"arrays at {corner}: unknown device group {group}")
+        nets = sorted({net for pair in entries for net in pair})
+        matrix = np.array([[entries.get((a, b), np.nan) for b in nets] for a in nets])
+        if np.isnan(matrix).any():
+            sys.exit(f"arrays at {corner}: {group} in {mode} mode misses entries")
+        groups[GROUPS[group], mode] = (nets, matrix)
+    missing = [f"{g} {m}" for g in GROUPS.values() for m in MODES if (g, m) not in groups]
+    if missing:
+        sys.exit(f"arrays at {corner}: missing {', '.join(missing)}")
+    return groups
+
+
 def interlock_wait(corner):
     """Replica waits on whole edges, from the interlock_wait bench."""
-    table = bench_figures("interlock_wait", corner)
+    table = bench_figures("signoff/steerswitch.toml", "interlock_wait", corner)
     rows = {}
     for case, leaving, entering, label in (("tx_rx", "m1", "m2", "TX to RX"),
                                            ("rx_tx", "m2", "m1", "RX to TX")):
@@ -110,153 +155,361 @@ def interlock_wait(corner):
 
 
 # -----------------------------------------------------------------------------
-# Loss of one element between 50 ohm ports
+# Drawn core and the level above
 # -----------------------------------------------------------------------------
-def series_loss_db(z):
-    return 20 * math.log10(abs(1 + z / (2 * Z0)))
+def extract():
+    run = subprocess.run(["signoff", "extract", "signoff/sw_core.toml", "sw_core"], cwd=ROOT,
+                         capture_output=True, text=True)
+    if run.returncode != 0 or not EXTRACTED.is_file():
+        sys.exit(f"extraction failed:\n{run.stdout}{run.stderr}")
 
 
-def shunt_loss_db(y):
-    return 20 * math.log10(abs(1 + y * Z0 / 2))
+def spice_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        sys.exit(f"unparsed value {text!r}")
+    number = float(match.group(1))
+    return number * (1e6 if match.group(2) == "meg" else scale.get(match.group(2), 1))
 
 
-def parallel(a, b):
-    return a * b / (a + b)
+def core_netlist():
+    """Wiring capacitors, MIM units, resistor lengths and widths of the extracted core."""
+    wiring, mims, resistors, widths = [], {}, {}, {}
+    for line in EXTRACTED.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".")):
+            continue
+        if fields[0][0] in "Cc":
+            wiring.append((fields[1], fields[2], spice_value(fields[3])))
+            continue
+        if fields[0][0] not in "Xx":
+            sys.exit(f"{EXTRACTED}: unparsed line {line}")
+        params = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+        if "cap_mim" in line:
+            key = (fields[1], fields[2])
+            mims.setdefault(key, []).append((float(params["w"]), float(params["l"])))
+        elif "res_" in line:
+            resistors[tuple(sorted(fields[1:3]))] = float(params["l"])
+        elif "nfet" in line:
+            widths[fields[2]] = widths.get(fields[2], 0) + float(params["w"])
+    if not wiring or not mims or not resistors or not widths:
+        sys.exit(f"{EXTRACTED}: no wiring, MIM, resistor or transistor found")
+    return wiring, mims, resistors, widths
+
+
+def pad_runs():
+    """Series resistance and shunt capacitance of each pad-side run, from the top level."""
+    text = TOP.read_text()
+    runs = {}
+    for port, core in (("TX", "tx_core"), ("ANT", "ant_core"), ("RX", "rx_core")):
+        r = re.search(rf"^rw_{port.lower()}\s+{port}\s+{core}\s+(\S+)", text, re.M)
+        c = re.search(rf"^cw_{port.lower()}\s+{core}\s+VSS\s+(\S+)", text, re.M)
+        if not r or not c:
+            sys.exit(f"{TOP}: no pad run for {port}")
+        runs[port] = (spice_value(r.group(1)), spice_value(c.group(1)))
+    return runs
+
+
+def tank_values():
+    text = TANK.read_text()
+    ld = re.search(r"\.param\s+ld\s*=\s*(\S+)", text)
+    q = re.search(r"\.param\s+rs\s*=\s*\{2\*3\.14159265\*2\.44e9\*ld/([0-9.]+)\}", text)
+    if not ld or not q:
+        sys.exit(f"{TANK}: no ld or rs parameter")
+    return spice_value(ld.group(1)), float(q.group(1))
+
+
+def drawn_wells():
+    """Drawn area and perimeter of each well junction card."""
+    wells = {}
+    for name, area, perim in re.findall(r"^(x\w+)\s.*area=([0-9.]+)\s+perim=([0-9.]+)",
+                                        WELLS.read_text(), re.M):
+        wells[name] = (float(area), float(perim))
+    needed = ["xdpw1", "xdps1", "xdpw2", "xdps2"]
+    if any(name not in wells for name in needed):
+        sys.exit(f"{WELLS}: missing one of {', '.join(needed)}")
+    return wells
 
 
 # -----------------------------------------------------------------------------
-# Ladder between 50 ohm ports
+# Network at 2.44 GHz
 # -----------------------------------------------------------------------------
-def series(z):
-    return ((1, z), (0, 1))
+class Network:
+    def __init__(self):
+        self.nodes = {}
+        self.elements = []       # name, nets, admittance matrix
+
+    def index(self, net):
+        return self.nodes.setdefault(net, len(self.nodes))
+
+    def add(self, name, nets, matrix):
+        for net in nets:
+            if net not in AC_GROUND:
+                self.index(net)
+        self.elements.append((name, list(nets), np.asarray(matrix, complex)))
+
+    def branch(self, name, a, b, y):
+        self.add(name, [a, b], [[y, -y], [-y, y]])
+
+    def matrix(self):
+        size = len(self.nodes)
+        y = np.zeros((size, size), complex)
+        for _, nets, m in self.elements:
+            live = [(i, self.nodes[n]) for i, n in enumerate(nets) if n not in AC_GROUND]
+            for i, row in live:
+                for j, col in live:
+                    y[row, col] += m[i, j]
+        return y
+
+    def drive(self, ports, source):
+        """Node voltages with every port in Z0 and an incident wave of 1 at `source`."""
+        y = self.matrix()
+        current = np.zeros(len(self.nodes), complex)
+        for port in ports:
+            y[self.nodes[port], self.nodes[port]] += 1 / Z0
+        current[self.nodes[source]] = 2 / Z0
+        return np.linalg.solve(y, current)
+
+    def absorbed(self, voltages):
+        """Power each element takes, as a share of the incident power."""
+        shares = {}
+        for name, nets, m in self.elements:
+            v = np.array([0 if n in AC_GROUND else voltages[self.nodes[n]] for n in nets])
+            shares[name] = shares.get(name, 0) + Z0 * float(np.real(np.vdot(v, m @ v)))
+        return shares
 
 
-def shunt(y):
-    return ((1, 0), (y, 1))
+# The core's device groups come from model/arrays.py, every capacitor from Magic, the
+# tank from tank_ind.spice and the pad-side runs from steerswitch.spice.
+def build(mode, groups, wiring, pads, tank, change=None, with_wiring=True):
+    """The core in one mode with the pads, the tank and the wiring, sizes scaled by `change`."""
+    change = change or {}
+    m3 = change.get("m3_groups", 8) / 8
+    c1 = change.get("c1_units", 6) / 6
+    c2 = change.get("c2_units", 6) / 6
+    rs = change.get("rs_scale", 1.0)
+
+    scale = {"M3": m3, "C1": c1, "C2": c2, "Rs1": 1 / rs, "Rs2": 1 / rs}
+    net = Network()
+    for (name, group_mode), (nets, matrix) in groups.items():
+        if group_mode == mode:
+            net.add(name, nets, matrix * scale.get(name, 1.0))
+
+    # Magic's capacitors; plate terms follow the unit count, M3's gate wiring its groups
+    if with_wiring:
+        for a, b, c in wiring:
+            pair = {a, b}
+            if pair == {"ANT", "d2"} or pair == {"d2", "VSS"}:
+                c *= c1
+            elif pair == {"RX", "s2"} or pair == {"s2", "VSS"}:
+                c *= c2
+            elif "g3" in pair:
+                c *= m3
+            if change.get("c1_flip") and pair == {"d2", "VSS"}:
+                a, b = "ANT", "VSS"
+            if change.get("c2_flip") and pair == {"s2", "VSS"}:
+                a, b = "RX", "VSS"
+            net.branch("wiring", a, b, 1j * OMEGA * c)
+
+    ld, q = tank
+    net.branch("tank", "TX", "ANT", 1 / (OMEGA * ld / q + 1j * OMEGA * ld))
+    for port, (r, c) in pads.items():
+        net.branch(f"pad {port}", f"{port}_pad", port, 1 / r)
+        net.branch("pad wiring", port, "VSS", 1j * OMEGA * c)
+    return net
 
 
-def cascade(stages):
-    (a, b), (c, d) = ((1, 0), (0, 1))
-    for (a2, b2), (c2, d2) in stages:
-        a, b, c, d = a * a2 + b * c2, a * b2 + b * d2, c * a2 + d * c2, c * b2 + d * d2
-    return a, b, c, d
+PORTS = ["TX_pad", "ANT_pad", "RX_pad"]
 
 
-def ladder_loss_db(stages):
-    """Insertion loss and input return loss of a ladder between 50 ohm ports."""
-    a, b, c, d = cascade(stages)
-    denominator = a + b / Z0 + c * Z0 + d
-    s21 = 2 / denominator
-    s11 = (a + b / Z0 - c * Z0 - d) / denominator
-    return -20 * math.log10(abs(s21)), -20 * math.log10(abs(s11))
+def solve(mode, groups, wiring, pads, tank, change=None, with_wiring=True):
+    """S-parameter figures in dB and the absorbed power shares of the selected path."""
+    net = build(mode, groups, wiring, pads, tank, change, with_wiring)
+    source, load, other = (("TX_pad", "ANT_pad", "RX_pad") if mode == "tx"
+                           else ("ANT_pad", "RX_pad", "TX_pad"))
+    v = net.drive(PORTS, source)
+    s_in = v[net.nodes[source]] - 1
+    s_through = v[net.nodes[load]]
+    s_other = v[net.nodes[other]]
+    shares = net.absorbed(v)
+    shares[f"port {other.split('_')[0]}"] = abs(s_other) ** 2
+
+    # Isolation to RX with TX driven, in both modes
+    v_tx = net.drive(PORTS, "TX_pad") if mode == "rx" else v
+    iso = -20 * math.log10(abs(v_tx[net.nodes["RX_pad"]]))
+
+    # Port return loss at RX in RX mode
+    v_rx = net.drive(PORTS, "RX_pad")
+    return {
+        "loss": -20 * math.log10(abs(s_through)),
+        "return": -20 * math.log10(abs(s_in)),
+        "rx_port_return": -20 * math.log10(abs(v_rx[net.nodes["RX_pad"]] - 1)),
+        "iso": iso,
+        "reflected": abs(s_in) ** 2,
+        "delivered": abs(s_through) ** 2,
+        "shares": shares,
+        "z_in": Z0 * (1 + s_in) / (1 - s_in),
+    }
+
+
+def loss_shares(result, rows, port):
+    """Mismatch from the reflection at the driven port, the rest split by absorbed power."""
+    mismatch = -10 * math.log10(1 - result["reflected"])
+    dissipated = result["loss"] - mismatch
+    shares = result["shares"]
+    absorbed = sum(p for name, p in shares.items() if name not in ("wiring", "pad wiring"))
+    table = {row: dissipated * sum(shares.get(e, 0) for e in names) / absorbed
+             for row, names in rows.items()}
+    known = {e for names in rows.values() for e in names} | {"wiring", "pad wiring"}
+    stray = [n for n, p in shares.items() if n not in known and abs(p) > 1e-6]
+    if stray:
+        sys.exit(f"no loss row takes the power of {', '.join(stray)}")
+    table[f"mismatch at {port}"] = mismatch
+    return table
+
+
+def bias_wiring(wiring):
+    """Wiring that M2's drain and source charge as they move together."""
+    return sum(c for a, b, c in wiring if ("d2" in (a, b)) != ("s2" in (a, b)))
 
 
 # -----------------------------------------------------------------------------
 # Budget at one corner
 # -----------------------------------------------------------------------------
-def budget(t):
-    d = DESIGN
-    j = 1j
-    ff = 1e-15
+def budget(corner, t, groups, core, pads, tank, bench):
+    wiring, mims, resistors, widths = core
+    tx = solve("tx", groups, wiring, pads, tank)
+    rx = solve("rx", groups, wiring, pads, tank)
+    tx_bare = solve("tx", groups, wiring, pads, tank, with_wiring=False)
+    rx_bare = solve("rx", groups, wiring, pads, tank, with_wiring=False)
 
-    def poly(length):
-        return t["hpo_ohm_per_um"] * length + t["hpo_head_ohm"]
+    tx_table = loss_shares(tx, TX_SHARES, "TX")
+    rx_table = loss_shares(rx, RX_SHARES, "ANT")
+    tx_table["total"], rx_table["total"] = tx["loss"], rx["loss"]
+    tx_table["of the total, extracted wiring"] = tx["loss"] - tx_bare["loss"]
+    rx_table["of the total, extracted wiring"] = rx["loss"] - rx_bare["loss"]
 
-    def pw2dn(area, perim):
-        return (t["pw2dn_area_ff_um2"] * area + t["pw2dn_perim_ff_um"] * perim) * ff
-
-    def ps2dn(area, perim):
-        return (t["ps2dn_area_ff_um2"] * area + t["ps2dn_perim_ff_um"] * perim) * ff
-
-    side = d["cap_side_um"]
-    c_block = d["cap_units"] * (t["mim_area_ff_um2"] * side * side
-                                + t["mim_perim_ff_um"] * 4 * side) * ff
-
-    # Devices
-    ron1 = t["ron_w_ohm_um"] / d["w1_um"]
-    coff1 = t["coff_w_ff_um"] * d["w1_um"] * ff
-    ron2 = t["ron_rx_w_ohm_um"] / d["w2_um"]
-    coff2 = t["coff_bias_w_ff_um"] * d["w2_um"] * ff
-    ron3 = t["ron_rx_w_ohm_um"] / d["w3_um"]
-    coff3 = t["coff3_w_ff_um"] * d["w3_um"] * ff
-    cg_w = max(t["cg_on_w_ff_um"], t["cg_off_w_ff_um"]) * ff
-    rg1, rb1, rd1 = poly(d["rg1_l_um"]), poly(d["rb1_l_um"]), poly(d["rd1_l_um"])
-    rs = poly(d["rs_l_um"])
-
-    # Tank, M1 off against Ld with its series resistance
-    z_ind = d["ld_h"] * OMEGA / d["q_ind"] + j * OMEGA * d["ld_h"]
-    y_m1_off = j * OMEGA * coff1 + OMEGA * coff1 / t["qoff"]
-    z_tank = 1 / (y_m1_off + 1 / z_ind)
-
-    # Port wiring
-    y_wire = j * OMEGA * WIRE_F
-    y_m1_side = j * OMEGA * t["cshunt_w_ff_um"] * d["w1_um"] * ff
-
-    # TX mode, TX to ANT
-    z_rx_branch = (2 / (j * OMEGA * c_block) + 1 / (j * OMEGA * coff2)
-                   + parallel(ron3, Z0))
-    y_bias = 1 / rg1 + 1 / rb1 + 1 / rd1
-    z_tx_series = parallel(ron1, z_ind)
-    tx_stages = [series(WIRE_OHM), shunt(y_wire + y_m1_side), series(z_tx_series),
-                 shunt(y_m1_side + y_wire + 1 / z_rx_branch + y_bias), series(WIRE_OHM)]
-    tx = {
-        "Ron1": series_loss_db(ron1),
-        "RX branch loading ANT": shunt_loss_db(1 / z_rx_branch),
-        "M1 junctions and wells": shunt_loss_db(2 * y_m1_side),
-        "Ld across M1, bias R": (series_loss_db(z_tx_series) - series_loss_db(ron1)
-                                 + shunt_loss_db(y_bias)),
-        "port wiring": 2 * series_loss_db(WIRE_OHM) + 2 * shunt_loss_db(y_wire),
+    agreement = {
+        "TX loss, budget": tx["loss"], "TX loss, sparams": bench["tx_il_db"],
+        "TX loss, difference": tx["loss"] - bench["tx_il_db"],
+        "RX loss, budget": rx["loss"], "RX loss, sparams": bench["rx_il_db"],
+        "RX loss, difference": rx["loss"] - bench["rx_il_db"],
+        "TX isolation, budget": tx["iso"], "TX isolation, sparams": bench["tx_iso_db"],
+        "RX isolation, budget": rx["iso"], "RX isolation, sparams": bench["rx_iso_db"],
+        "RX-mode ANT RL, budget": rx["return"], "RX-mode ANT RL, sparams": bench["rx_return_loss_db"],
+        "RX port RL, budget": rx["rx_port_return"],
+        "RX port RL, sparams": bench["rx_port_return_loss_db"],
     }
-    tx_total, tx_return = ladder_loss_db(tx_stages)
-    tx["mismatch of shunt loading"] = tx_total - sum(tx.values())
 
-    # RX mode, ANT to RX
-    y_m3_off = j * OMEGA * coff3 + OMEGA * coff3 / t["qoff3"]
-    y_m2_side = j * OMEGA * t["cshunt_bias_w_ff_um"] * d["w2_um"] * ff
-    z_cap = 1 / (j * OMEGA * c_block)
-    rx_stages = [series(WIRE_OHM), shunt(y_wire + y_m1_side + 1 / (z_tank + WIRE_OHM + Z0)),
-                 series(z_cap), shunt(1 / rs + y_m2_side), series(ron2),
-                 shunt(1 / rs + y_m2_side), series(z_cap), shunt(y_m3_off + y_wire),
-                 series(WIRE_OHM)]
-    rx = {
-        "Ron2": series_loss_db(ron2),
-        "C1 and C2": series_loss_db(2 * z_cap),
-        "tank": shunt_loss_db(1 / (z_tank + Z0)),
-        "Rs1, Rs2, M3 off": shunt_loss_db(2 / rs + y_m3_off),
-        "M1 and M2 junctions": shunt_loss_db(y_m1_side + 2 * y_m2_side),
-        "port wiring": 2 * series_loss_db(WIRE_OHM) + 2 * shunt_loss_db(y_wire),
-    }
-    rx_total, rx_return = ladder_loss_db(rx_stages)
-    rx["mismatch of shunt loading"] = rx_total - sum(rx.values())
+    # Passives and devices
+    def poly(nets):
+        return t["hpo_ohm_per_um"] * resistors[tuple(sorted(nets))] + t["hpo_head_ohm"]
 
-    # Isolation, TX to RX in TX mode and TX to ANT in RX mode
-    iso_tx = 20 * math.log10(abs(z_rx_branch / parallel(ron3, Z0)))
-    iso_rx = series_loss_db(z_tank)
+    def mim(units):
+        return sum(t["mim_area_ff_um2"] * w * l + t["mim_perim_ff_um"] * 2 * (w + l)
+                   for w, l in units) * FF
 
-    # Bias time constants
-    cj_m2 = 2 * t["cshunt_bias_w_ff_um"] * d["w2_um"] * ff
-    c_pw1 = t["cj_pw_w_ff_um"] * d["w1_um"] * ff + pw2dn(d["pw1_area"], d["pw1_perim"])
-    c_dnw1 = pw2dn(d["pw1_area"], d["pw1_perim"]) + ps2dn(d["dnw1_area"], d["dnw1_perim"])
-    c_pw2 = t["cj_pw_w_ff_um"] * d["w2_um"] * ff + pw2dn(d["pw2_area"], d["pw2_perim"])
-    c_dnw2 = pw2dn(d["pw2_area"], d["pw2_perim"]) + ps2dn(d["dnw2_area"], d["dnw2_perim"])
+    def wire(net):
+        return sum(c for a, b, c in wiring if net in (a, b))
+
+    def overlap(top, bottom):
+        return sum(c for a, b, c in wiring if {a, b} == {top, bottom})
+
+    c1, c2 = mim(mims["ANT", "d2"]), mim(mims["RX", "s2"])
+    rs = poly(("d2", "VBRX"))
+    wells = drawn_wells()
+
+    def pw2dn(name):
+        area, perim = wells[name]
+        return (t["pw2dn_area_ff_um2"] * area + t["pw2dn_perim_ff_um"] * perim) * FF
+
+    def ps2dn(name):
+        area, perim = wells[name]
+        return (t["ps2dn_area_ff_um2"] * area + t["ps2dn_perim_ff_um"] * perim) * FF
+
+    # Bias time constants with the cards at full value, the bias resistors' view
+    w1, w2, w3 = widths["g1"], widths["g2"], widths["g3"]
+    cg_w = max(t["cg_on_w_ff_um"], t["cg_off_w_ff_um"]) * FF
+    c_ds = bias_wiring(wiring)
     tau = {
-        "M1 gate, Rg1 Cg1": rg1 * cg_w * d["w1_um"],
-        "M2 gate": poly(d["rg2_l_um"]) * cg_w * d["w2_um"],
-        "M3 gate": poly(d["rg3_l_um"]) * cg_w * d["w3_um"],
-        "M2 D and S, (Rs/2)(C1+C2+Cj)": rs / 2 * (2 * c_block + cj_m2),
-        "M1 p-well": rb1 * c_pw1,
-        "M1 deep n-well": rd1 * c_dnw1,
-        "M2 p-well": poly(d["rb2_l_um"]) * c_pw2,
-        "M2 deep n-well": poly(d["rd2_l_um"]) * c_dnw2,
+        "M1 gate, Rg1 Cg1": poly(("VGTX", "g1")) * (cg_w * w1 + wire("g1")),
+        "M2 gate": poly(("VGRX", "g2")) * (cg_w * w2 + wire("g2")),
+        "M3 gate": poly(("VBRX", "g3")) * (cg_w * w3 + wire("g3")),
+        "M2 D and S, (Rs/2)(C1+C2+wiring)": rs / 2 * (c1 + c2 + c_ds),
+        "M1 p-well": poly(("PW1", "VSS")) * (t["cj_pw_w_ff_um"] * w1 * FF + pw2dn("xdpw1")),
+        "M1 deep n-well": poly(("DNW1", "VDD33")) * (pw2dn("xdpw1") + ps2dn("xdps1")),
+        "M2 p-well": poly(("PW2", "VSS")) * (t["cj_pw_w_ff_um"] * w2 * FF + pw2dn("xdpw2")),
+        "M2 deep n-well": poly(("DNW2", "VDD33")) * (pw2dn("xdpw2") + ps2dn("xdps2")),
     }
 
+    z = rx["z_in"]
     figures = {
-        "Ron1 ohm": ron1, "Coff1 pF": coff1 / 1e-12, "Ron2 ohm": ron2,
-        "Ron3 ohm": ron3, "C1 pF": c_block / 1e-12, "Rs1||Rs2 kohm": rs / 2 / 1e3,
-        "tank |Z| kohm": abs(z_tank) / 1e3, "TX iso dB": iso_tx, "RX iso dB": iso_rx,
-        "TX-mode TX return loss dB": tx_return, "RX-mode ANT return loss dB": rx_return,
+        "Ron1 ohm": t["ron_w_ohm_um"] / w1, "Ron2 ohm": t["ron_rx_w_ohm_um"] / w2,
+        "Ron3 ohm": t["ron_rx_w_ohm_um"] / w3, "C1 pF": c1 / 1e-12, "C2 pF": c2 / 1e-12,
+        "Rs1||Rs2 kohm": rs / 2 / 1e3, "Ld nH": tank[0] / 1e-9,
+        "RX-mode ANT, R ohm": z.real, "RX-mode ANT, X ohm": z.imag,
+        "C1 plate overlap fF": overlap("ANT", "d2") / FF,
+        "C2 plate overlap fF": overlap("RX", "s2") / FF,
+        "other wiring at ANT fF": (wire("ANT") - overlap("ANT", "d2")) / FF,
+        "other wiring at d2 fF": (wire("d2") - overlap("ANT", "d2")) / FF,
+        "other wiring at s2 fF": (wire("s2") - overlap("RX", "s2")) / FF,
+        "other wiring at RX fF": (wire("RX") - overlap("RX", "s2")) / FF,
     }
-    return tx, rx, tau, figures
+    return tx_table, rx_table, agreement, tau, figures
+
+
+# -----------------------------------------------------------------------------
+# Trades on the RX match
+# -----------------------------------------------------------------------------
+TRADES = {
+    "as drawn":                 {},
+    "M3 6 groups":              {"m3_groups": 6},
+    "M3 5 groups":              {"m3_groups": 5},
+    "M3 4 groups":              {"m3_groups": 4},
+    "C1, C2 8 units":           {"c1_units": 8, "c2_units": 8},
+    "C1, C2 10 units":          {"c1_units": 10, "c2_units": 10},
+    "C1 bottom plate at ANT":   {"c1_flip": True},
+    "C2 bottom plate at RX":    {"c2_flip": True},
+    "both bottom plates out":   {"c1_flip": True, "c2_flip": True},
+    "Rs x1.5":                  {"rs_scale": 1.5},
+    "M3 6, plates out":         {"m3_groups": 6, "c1_flip": True, "c2_flip": True},
+    "M3 5, plates out":         {"m3_groups": 5, "c1_flip": True, "c2_flip": True},
+}
+
+
+def trades(corner, groups, core, pads, tank, t):
+    wiring, mims, resistors, _ = core
+    rs = t["hpo_ohm_per_um"] * resistors["VBRX", "d2"] + t["hpo_head_ohm"]
+    c_block = sum(t["mim_area_ff_um2"] * w * l + t["mim_perim_ff_um"] * 2 * (w + l)
+                  for w, l in mims["ANT", "d2"]) * FF
+    c_ds = bias_wiring(wiring)
+    rows = {}
+    for name, change in TRADES.items():
+        tx = solve("tx", groups, wiring, pads, tank, change)
+        rx = solve("rx", groups, wiring, pads, tank, change)
+        units = change.get("c1_units", 6) / 6
+        rows[name] = {
+            "RX loss": rx["loss"], "TX loss": tx["loss"], "TX iso": tx["iso"],
+            "RX iso": rx["iso"], "ANT RL": rx["return"], "RX RL": rx["rx_port_return"],
+            "tau D,S ns": rs * change.get("rs_scale", 1) / 2 * (2 * c_block + c_ds) * units / 1e-9,
+        }
+    # Each extracted capacitor of 10 fF or more taken out alone
+    base = solve("rx", groups, wiring, pads, tank)["loss"]
+    gains = []
+    for index, (a, b, c) in enumerate(wiring):
+        if c >= 10 * FF:
+            rest = wiring[:index] + wiring[index + 1:]
+            gains.append((base - solve("rx", groups, rest, pads, tank)["loss"], a, b, c))
+    print(f"\nRX loss bought at {corner} by taking out one extracted capacitor, predicted")
+    for gain, a, b, c in sorted(gains, reverse=True)[:12]:
+        print(f"  {a + ' to ' + b:26s}{c / FF:9.1f} fF{gain:9.3f} dB")
+
+    print(f"\nTrades at {corner}, predicted")
+    columns = list(next(iter(rows.values())))
+    print(f"  {'':26s}" + "".join(f"{c:>11s}" for c in columns))
+    for name, row in rows.items():
+        print(f"  {name:26s}" + "".join(f"{row[c]:11.3f}" for c in columns))
 
 
 # -----------------------------------------------------------------------------
@@ -264,45 +517,53 @@ def budget(t):
 # -----------------------------------------------------------------------------
 def print_table(title, rows, corners, unit, digits, target=None):
     print(f"\n{title}")
-    print(f"  {'':32s}" + "".join(f"{c:>9s}" for c in corners)
+    print(f"  {'':34s}" + "".join(f"{c:>9s}" for c in corners)
           + (f"{'target':>9s}" if target else ""))
     for name in rows[corners[0]]:
         values = "".join(f"{rows[c][name] * unit:9.{digits}f}" for c in corners)
         goal = f"{target[name]:9.2f}" if target and name in target else ""
-        print(f"  {name:32s}{values}{goal}")
+        print(f"  {name:34s}{values}{goal}")
 
 
 def main():
-    tx, rx, tau, figures, waits, agreement = {}, {}, {}, {}, {}, {}
-    for corner in CORNERS:
-        tx[corner], rx[corner], tau[corner], figures[corner] = budget(device_table(corner))
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--trades", action="store_true", help="print the RX-match trades")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
+    args = parser.parse_args()
+    corners = args.corner or CORNERS
+
+    extract()
+    core = core_netlist()
+    pads, tank = pad_runs(), tank_values()
+
+    tx, rx, agreement, tau, figures, waits = {}, {}, {}, {}, {}, {}
+    for corner in corners:
+        t = device_table(corner)
+        groups = admittances(corner)
+        bench = bench_figures("signoff/steerswitch.toml", "sparams", corner)
+        tx[corner], rx[corner], agreement[corner], tau[corner], figures[corner] = budget(
+            corner, t, groups, core, pads, tank, bench)
         waits[corner] = interlock_wait(corner)
-        bench = bench_figures("sparams", corner)
-        for table in (tx, rx):
-            table[corner]["total"] = sum(table[corner].values())
-        agreement[corner] = {
-            "TX loss, budget": tx[corner]["total"], "TX loss, sparams": bench["tx_il_db"],
-            "TX loss, difference": tx[corner]["total"] - bench["tx_il_db"],
-            "RX loss, budget": rx[corner]["total"], "RX loss, sparams": bench["rx_il_db"],
-            "RX loss, difference": rx[corner]["total"] - bench["rx_il_db"],
-        }
+        if args.trades:
+            trades(corner, groups, core, pads, tank, t)
 
-    print_table("Design figures", figures, CORNERS, 1, 2)
-    print_table("TX-mode loss at 2.44 GHz, dB", tx, CORNERS, 1, 3,
-                {"Ron1": 0.35, "RX branch loading ANT": 0.10, "M1 junctions and wells": 0.10,
-                 "Ld across M1, bias R": 0.05, "total": 0.80})
-    print_table("RX-mode loss at 2.44 GHz, dB", rx, CORNERS, 1, 3,
-                {"Ron2": 0.50, "C1 and C2": 0.10, "tank": 0.20, "Rs1, Rs2, M3 off": 0.20,
+    print_table("Design figures, extracted core", figures, corners, 1, 2)
+    print_table("TX-mode loss at 2.44 GHz, extracted core, dB", tx, corners, 1, 3,
+                {"Ron1": 0.35, "RX branch loading ANT": 0.10, "M1 wells and bias R": 0.10,
+                 "Ld across M1": 0.05, "total": 0.80})
+    print_table("RX-mode loss at 2.44 GHz, extracted core, dB", rx, corners, 1, 3,
+                {"Ron2": 0.50, "C1 and C2": 0.10, "tank and M1": 0.20, "Rs1, Rs2, M3 off": 0.20,
                  "total": 1.20})
-    print_table("Budget against the sparams bench, dB", agreement, CORNERS, 1, 3)
-    print_table("Bias time constants, ns", tau, CORNERS, 1e9, 1,
+    print_table("Budget against the sparams bench on the extracted core, dB", agreement,
+                corners, 1, 3)
+    print_table("Bias time constants, ns", tau, corners, 1e9, 1,
                 {"M1 gate, Rg1 Cg1": 40, "M2 gate": 30, "M3 gate": 30,
-                 "M2 D and S, (Rs/2)(C1+C2+Cj)": 140, "M1 p-well": 100, "M1 deep n-well": 100,
-                 "M2 p-well": 100, "M2 deep n-well": 100})
-    print_table("Interlock wait from the edge, replica against the previous gate", waits, CORNERS, 1, 1,
-                {"TX to RX: ratio": 2.0, "RX to TX: ratio": 2.0})
+                 "M2 D and S, (Rs/2)(C1+C2+wiring)": 140, "M1 p-well": 100,
+                 "M1 deep n-well": 100, "M2 p-well": 100, "M2 deep n-well": 100})
+    print_table("Interlock wait from the edge, replica against the previous gate", waits,
+                corners, 1, 1, {"TX to RX: ratio": 2.0, "RX to TX: ratio": 2.0})
 
-    worst = max(abs(agreement[c][f"{mode} loss, difference"]) for c in CORNERS for mode in ("TX", "RX"))
+    worst = max(abs(agreement[c][f"{mode} loss, difference"]) for c in corners for mode in ("TX", "RX"))
     if worst > AGREEMENT_DB:
         sys.exit(f"budget and sparams bench differ by {worst:.3f} dB, more than {AGREEMENT_DB} dB")
 
