@@ -313,6 +313,7 @@ def build(mode, groups, wiring, pads, tank, change=None, with_wiring=True):
             net.branch("wiring", a, b, 1j * OMEGA * c)
 
     ld, q = tank
+    ld = change.get("ld", ld)
     net.branch("tank", "TX", "ANT", 1 / (OMEGA * ld / q + 1j * OMEGA * ld))
     for port, (r, c) in pads.items():
         net.branch(f"pad {port}", f"{port}_pad", port, 1 / r)
@@ -475,6 +476,8 @@ TRADES = {
     "Rs x1.5":                  {"rs_scale": 1.5},
     "M3 6, plates out":         {"m3_groups": 6, "c1_flip": True, "c2_flip": True},
     "M3 5, plates out":         {"m3_groups": 5, "c1_flip": True, "c2_flip": True},
+    "Ld 12.0 nH":               {"ld": 12.0e-9},
+    "Ld 11.5 nH":               {"ld": 11.5e-9},
 }
 
 
