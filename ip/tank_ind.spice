@@ -4,11 +4,11 @@
 
 * The inductor sits outside the drawn core, so it is the one ideal element of
 * the IP. Ld resonates the off capacitance of the extracted M1 with its buses,
-* about 0.34 pF at tt against 0.25 pF on the schematic, because the TX and ANT
-* strips couple 65 fF across the array. 12.5 nH gave the highest RX-mode
-* isolation at tt in a sweep of 11 to 16.65 nH (doc/notes/tank-retune.rst).
+* about 0.36 pF at tt against 0.25 pF on the schematic, because the TX and ANT
+* strips couple 65 fF across the array. 11.75 nH gives the highest worst-corner
+* RX-mode isolation over the five corners (doc/notes/tank-retune.rst).
 .subckt tank_ind A B
-.param ld = 12.5n
+.param ld = 11.75n
 .param rs = {2*3.14159265*2.44e9*ld/10}
 l1     A   mid {ld}
 r1     mid B   {rs}

@@ -38,6 +38,30 @@ Ld was swept on the extracted core at tt, with the other figures of the bench un
      - 29.1
      - 1.229
 
-Ld is now 12.5 nH. A Q of 10 at the lower inductance gives a parallel resistance near 1.9 kohm,
-below the plan's 2.1 kohm, so the isolation peak is lower than on the schematic. The
-isolation at ss_hot is 30.1 dB at band centre after the change.
+The tt sweep peaks near 12.5 nH, but the worst corner is what counts, so 12.5, 12.0 and
+11.75 nH were run at all five corners. The table gives the lowest figure over the corners.
+
+.. list-table:: Ld at the worst corner, extracted core, sparams bench
+   :header-rows: 1
+
+   * - Ld, nH
+     - RX isolation at 2.44 GHz, dB
+     - RX isolation over the band, dB
+     - RX loss, dB
+   * - 12.5
+     - 30.1 (ss_hot)
+     - 28.6 (ss_hot)
+     - 1.383 (ss_hot)
+   * - 12.0
+     - 31.6 (ss_hot)
+     - 30.3 (ss_hot)
+     - 1.369 (ss_hot)
+   * - 11.75
+     - 32.1 (tt)
+     - 30.7 (tt)
+     - 1.362 (ss_hot)
+
+Ld is now 11.75 nH, which resonates about 0.36 pF. A Q of 10 at this inductance gives a parallel
+resistance near 1.8 kohm, below the plan's 2.1 kohm, so the isolation peak is lower than on the
+schematic. The figures come from `signoff sim signoff/steerswitch.toml sparams --corner C` on
+the revision that sets 11.75 nH.
