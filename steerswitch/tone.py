@@ -8,6 +8,11 @@ from steerswitch import MeasurementError
 
 POINTS_PER_CYCLE = 64
 
+# The benches step at most 50 ps, eight points a 2.44 GHz cycle. The cubic
+# spline then reads the fundamental low by about 0.005 dB, and coarser data
+# is refused rather than read.
+MIN_SIMULATED_POINTS_PER_CYCLE = 8
+
 
 def _uniform(time, value, start, cycles, frequency):
     if cycles < 1:
@@ -17,8 +22,9 @@ def _uniform(time, value, start, cycles, frequency):
         raise MeasurementError(
             f"window {start:.4e} to {stop:.4e} s is outside the data ({time[0]:.4e} to {time[-1]:.4e} s)")
     inside = (time >= start) & (time <= stop)
-    if inside.sum() > 1 and np.max(np.diff(time[inside])) > 0.25 / frequency:
-        raise MeasurementError("time step is too coarse for the tone (over a quarter period)")
+    if inside.sum() > 1 and np.max(np.diff(time[inside])) > 1 / (MIN_SIMULATED_POINTS_PER_CYCLE * frequency):
+        raise MeasurementError(
+            f"time step is too coarse for the tone (fewer than {MIN_SIMULATED_POINTS_PER_CYCLE} points a period)")
     grid = start + np.arange(cycles * POINTS_PER_CYCLE) / (POINTS_PER_CYCLE * frequency)
     near = np.nonzero((time >= start - 4 / frequency) & (time <= stop + 4 / frequency))[0]
     if near.size < 4:
