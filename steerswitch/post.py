@@ -116,6 +116,12 @@ def compression_figures(folder):
 SETTLE_CASES = ("pd_tx", "pd_rx", "tx_rx", "rx_tx")
 FINAL_WINDOW_S = 50e-9
 
+# Each case ends once its tail has flattened, and the last two windows must
+# agree within SETTLED_CHANGE_DB. On a tail of 100 to 200 ns that leaves the
+# final value within about 0.004 dB of where it heads, which moves a settle
+# time by a few ns.
+SETTLED_CHANGE_DB = 0.001
+
 
 def _gain_envelope(folder, deck, file_name):
     vectors = load_vectors(folder, deck, file_name)
@@ -133,11 +139,17 @@ def settling_figures(folder):
         stop = centres[-1]
         settle, final, drift = settling.settle_time(
             centres, gain, edge, stop - FINAL_WINDOW_S, stop)
+        try:
+            change = settling.final_change(centres, gain, stop - FINAL_WINDOW_S, stop, SETTLED_CHANGE_DB)
+        except MeasurementError as error:
+            raise MeasurementError(f"settle_{case}: {error}") from None
         settles[case] = settle * 1e6
         figures[f"{case}_settle_us"] = settle * 1e6
         figures[f"{case}_final_drift_db"] = drift
+        figures[f"{case}_final_change_db"] = change
     _, figures["settle_us"] = settling.worst(settles, "max")
     figures["final_drift_db"] = max(abs(figures[f"{case}_final_drift_db"]) for case in SETTLE_CASES)
+    figures["final_change_db"] = max(abs(figures[f"{case}_final_change_db"]) for case in SETTLE_CASES)
 
     return figures
 

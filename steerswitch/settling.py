@@ -37,6 +37,29 @@ def settle_time(time, gain_db, edge, final_start, final_stop, tolerance_db=0.1):
     return float(last + step / 2 - edge), final, drift
 
 
+def final_change(time, gain_db, final_start, final_stop, limit_db):
+    """Mean gain over [final_start, final_stop] less the mean over the equal window before it.
+
+    Raises MeasurementError when the change exceeds `limit_db`, since the final value of a run
+    that is still moving would shift every settle time read against it.
+    """
+    time = np.asarray(time, float)
+    gain_db = np.asarray(gain_db, float)
+    length = final_stop - final_start
+    earlier = (time >= final_start - length) & (time < final_start)
+    window = (time >= final_start) & (time <= final_stop)
+    if length <= 0 or time.size == 0 or final_start - length < time[0] - 1e-15:
+        raise MeasurementError("the window before the final one lies outside the data")
+    if earlier.sum() < 4 or window.sum() < 4:
+        raise MeasurementError("final or earlier window holds fewer than four envelope points")
+    change = float(np.mean(gain_db[window]) - np.mean(gain_db[earlier]))
+    if not abs(change) <= limit_db:
+        raise MeasurementError(
+            f"gain still moves {change:+.4f} dB between the last two {length * 1e9:.0f} ns windows "
+            f"(limit {limit_db} dB): the run ends before it has settled")
+    return change
+
+
 def worst(values, sense):
     """The worst entry of a {name: value} map: the largest for sense 'max', the smallest for 'min'."""
     if not values:

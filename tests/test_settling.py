@@ -87,3 +87,19 @@ def test_window_mean_cancels_alternating_ringing():
     assert tone.window_mean(time, np.full_like(time, 2.0), 0.1e-6, 0.3e-6) == pytest.approx(2.0)
     with pytest.raises(MeasurementError):
         tone.window_mean(time, ringing, 0.5e-6, 1.5e-6)
+
+
+def test_final_change_of_a_settled_and_a_moving_tail():
+    time, gain = exponential(-10.0, 0.0)
+    change = settling.final_change(time, gain, 1.15e-6, 1.2e-6, 0.001)
+
+    def mean(start, stop):
+        return -10 * TAU / (stop - start) * (np.exp(-(start - EDGE) / TAU) - np.exp(-(stop - EDGE) / TAU))
+
+    assert change == pytest.approx(mean(1.15e-6, 1.2e-6) - mean(1.1e-6, 1.15e-6), rel=0.05)
+    assert 0 < change < 1e-3
+    time, gain = exponential(-10.0, 0.0, tau=400e-9)
+    with pytest.raises(MeasurementError, match="settled"):
+        settling.final_change(time, gain, 1.15e-6, 1.2e-6, 0.001)
+    with pytest.raises(MeasurementError):
+        settling.final_change(time, gain, 0.02e-6, 0.1e-6, 0.001)
