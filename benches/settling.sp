@@ -28,6 +28,14 @@ vsrcant srcant 0 dc 0 sin(0 {ant_peak} 2.44G)
 rsrcant srcant ant 50
 rrx rx 0 50
 
+* ----------------------------------------------------------------------------
+* Analysis, 50 ps steps: eight points a cycle of the tone
+* ----------------------------------------------------------------------------
+* The TX path settles several times faster, so its two cases stop early. The
+* RX path follows M2's drain and source through Rs and keeps its tail to
+* 1.07 us. The post refuses any case still moving over its last two 50 ns.
+.save v(ant) v(rx)
+
 .control
 * power-down to TX
 alterparam tx_before=0
@@ -37,7 +45,7 @@ alterparam rx_after=0
 alterparam tx_peak=0.632
 alterparam ant_peak=0
 reset
-tran 10p 1.07u 0 25p
+tran 10p 0.42u 0 50p
 wrdata settle_pd_tx.txt v(ant)
 destroy all
 
@@ -47,7 +55,7 @@ alterparam rx_after=1
 alterparam tx_peak=0
 alterparam ant_peak=0.632
 reset
-tran 10p 1.07u 0 25p
+tran 10p 1.07u 0 50p
 wrdata settle_pd_rx.txt v(rx)
 destroy all
 
@@ -55,7 +63,7 @@ destroy all
 alterparam tx_before=1
 alterparam rx_before=0
 reset
-tran 10p 1.07u 0 25p
+tran 10p 1.07u 0 50p
 wrdata settle_tx_rx.txt v(rx)
 destroy all
 
@@ -67,7 +75,7 @@ alterparam rx_after=0
 alterparam tx_peak=0.632
 alterparam ant_peak=0
 reset
-tran 10p 1.07u 0 25p
+tran 10p 0.62u 0 50p
 wrdata settle_rx_tx.txt v(ant)
 destroy all
 
