@@ -29,6 +29,14 @@ rpa pa tx 50
 rant ant 0 50
 rrx rx 0 50
 
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+* The off TX device conducts on the 18 dBm swing, and at 50 ps steps the RX leak
+* reads 0.07 dB high, so the PA run keeps 25 ps.
+.save v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2)
++ v(xdut.xcore.s2)
+
 .control
 * TX to RX with the PA still driving
 tran 10p 0.4u 0 25p
