@@ -28,8 +28,16 @@ vsrcant srcant 0 dc 0 sin(0 {tone_peak} 2.40G)
 rsrcant srcant ant 50
 rrx rx 0 50
 
+* ----------------------------------------------------------------------------
+* Analysis, 40 ps steps
+* ----------------------------------------------------------------------------
+* The blocked paths read about 2 dB less isolation at 40 ps than at 20 ps, which
+* they can spare. The RX path, which sets the margin, reads 0.03 dB more loss,
+* and 0.05 dB at 50 ps, so the step stops at ten points a cycle.
+.save v(ant) v(rx) v(txen) v(rxen)
+
 .control
-tran 10p 2.5u 0 20p
+tran 10p 2.5u 0 40p
 wrdata function.txt v(ant) v(rx) v(txen) v(rxen)
 .endc
 .end
