@@ -29,11 +29,12 @@ rsrcant srcant ant 50
 rrx rx 0 50
 
 * ----------------------------------------------------------------------------
-* Analysis, 50 ps steps: eight points a cycle of the tone
+* Analysis
 * ----------------------------------------------------------------------------
-* The TX path settles several times faster, so its two cases stop early. The
-* RX path follows M2's drain and source through Rs and keeps its tail to
-* 1.07 us. The post refuses any case still moving over its last two 50 ns.
+* The TX path settles several times faster, so its two cases stop early at
+* 50 ps steps. The RX path follows M2's drain and source through Rs and keeps
+* its tail to 1.07 us at 40 ps, since at 50 ps its gain jumps 0.01 dB near
+* 0.75 us at ss_cold. The post refuses any case still moving at its end.
 .save v(ant) v(rx)
 
 .control
@@ -55,7 +56,7 @@ alterparam rx_after=1
 alterparam tx_peak=0
 alterparam ant_peak=0.632
 reset
-tran 10p 1.07u 0 50p
+tran 10p 1.07u 0 40p
 wrdata settle_pd_rx.txt v(rx)
 destroy all
 
@@ -63,7 +64,7 @@ destroy all
 alterparam tx_before=1
 alterparam rx_before=0
 reset
-tran 10p 1.07u 0 50p
+tran 10p 1.07u 0 40p
 wrdata settle_tx_rx.txt v(rx)
 destroy all
 
