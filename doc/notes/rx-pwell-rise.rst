@@ -19,3 +19,6 @@ The cause was later found in the kit's diode card (kit-dnw-diode-rs.rst), and th
 the project's junction cards. Whether the powerup bench, at a 10 ns maximum step, still needs the
 finer step was not run separately. Its level margins at every corner are within 0.0003 V of the
 full 0.1 VDD33.
+
+With the project's cards the settling bench steps 40 ps in its RX cases and reads the same
+settle times as at 25 ps (bench-time-step.rst).
