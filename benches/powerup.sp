@@ -43,6 +43,10 @@ rrx rx 0 50
 .save v(vdd33) v(vdd18) v(txen) v(rxen) v(xdut.vgtx) v(xdut.vgrx) v(xdut.vbrx) i(vdd33) i(vdd18)
 + v(ant) v(tx) v(rx)
 
+* KLU solves the matrix of the extracted core about a quarter faster than the
+* default solver, with the same figures.
+.option klu
+
 .control
 * Four pin sequences cover all twelve pin changes:
 * 00 01 10 11 00, 01 00 11 10 01, 10 00 01 11 10, 11 01 00 10 11

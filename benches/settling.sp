@@ -37,6 +37,10 @@ rrx rx 0 50
 * 0.75 us at ss_cold. The post refuses any case still moving at its end.
 .save v(ant) v(rx)
 
+* KLU solves the matrix of the extracted core about a quarter faster than the
+* default solver, with the same figures.
+.option klu
+
 .control
 * power-down to TX
 alterparam tx_before=0

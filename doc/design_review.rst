@@ -5,10 +5,11 @@ steerswitch design review record
 1. Findings
 ===========
 
-The plan was reviewed against the requirements before design work started, and a second set of
-cases was raised later on the same plan. Each finding below has a failing case, the fix taken and
-the test or run that covers it. Rows marked *open* name the pending entry that holds them. S1 and
-S2 are the cases of the second set.
+The plan was reviewed against the requirements before design work started (R1 to R9), a set of
+cases was raised on the same plan while the first circuit was built (S1 and S2), and a second
+round (R10 to R17) read the landed circuit, its waveforms and the layout plan. Each finding below
+has a failing case, the fix taken and the test or run that covers it. Rows marked *open* name
+what is still unmet.
 
 .. list-table:: Findings and their coverage
    :header-rows: 1
@@ -56,8 +57,9 @@ S2 are the cases of the second set.
        from about 2.5 to 1.3 kohm and RX isolation from 34 to 28 dB.
      - Switches written as repeated finger groups, as drawn. The device table records the
        off-state Q, and the budget takes Rp from it.
-     - devtable bench, model/budget.py, sparams figure rx_iso_db (row rx_isolation_stretch).
-       Schematic against extracted is open until the core is drawn.
+     - devtable bench, sparams figure rx_iso_db (row rx_isolation_stretch). The extracted core
+       has one device a finger (80 for M1), so its body networks load the tank less than the
+       schematic's 20 groups.
    * - R6
      - low
      - The floors on Rs and C1, C2 give a drain and source time constant of 125 to 134 ns at ss,
@@ -88,7 +90,10 @@ S2 are the cases of the second set.
        25 dB while the schematic still reads 32 dB.
      - Once the core is drawn, every bench of the whole IP uses the extracted sw_core with the
        lumped tank, and a missing extracted netlist fails.
-     - *Open*: the core is not drawn yet. Pending entry extracted_binding_rows.
+     - Every bench of signoff/steerswitch.toml simulates the extracted sw_core (its layout is
+       listed), and sw_core passes DRC, LVS and its own row in signoff/sw_core.toml. The drawn
+       TX and ANT strips couple 65 fF across M1, which detuned the tank until Ld was cut to
+       11.75 nH (doc/notes/tank-retune.rst).
    * - S2
      - high
      - With VDD18 at 0 V and VDD33 up, both level-shifter inputs are low, so the latches hold TX

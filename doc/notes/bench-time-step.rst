@@ -72,3 +72,10 @@ shows. The settling post caught it, because the last two windows of tx_rx differ
 Each bench keeps the coarsest step at which its own figures hold. The settling bench steps
 50 ps in its two TX cases and 40 ps in its two RX cases, and function steps 40 ps. Compression
 keeps 10 ps and the turnaround PA run 25 ps.
+
+The transient decks of the whole IP (compression, settling, function, turnaround, powerup) also
+select KLU as the linear solver. On compression at ss_cold, `signoff sim ... -j 1 --samples 0`
+took 139 s with KLU against 184 s with the default solver, with every printed figure equal to
+four digits except the supply current under RF (2.007 against 1.998 uA at 12 dBm). Settling at
+ss_hot then took 144 s (settle_us 0.450 us) and function at tt 134 s. The sparams, devtable and
+junction decks keep the default solver.
