@@ -29,6 +29,11 @@ rrx rx 0 50
 * default solver, with the same figures.
 .option klu
 
+* At the default reltol of 1e-3 the Newton residue on the bias nodes reads as
+* microamperes of supply current and a p-well lifted 0.2 V under RF; 1e-4
+* removes it at the same run time (doc/notes/tx-rf-supply-current.rst).
+.options reltol=1e-4
+
 .control
 * Available power P gives an open-circuit peak of sqrt(8 * 50 ohm * P).
 foreach power 12 14 16 18 20 21 22 24

@@ -104,3 +104,74 @@ what is still unmet.
        Project row vdd18_absent_powerdown, and rows startup and startup_mismatch. The case held
        for the plan: powerup at tt on a copy whose shifters are never cleared gives
        vdd18_absent_margin_v = -2.97 V, against +0.33 V with the supply sense.
+   * - R10
+     - medium
+     - At tt in TX mode with 12 dBm at TX, VDD33 supplied 8.5 uA and M1's p-well sat at +0.23 V.
+       A one-junction bench showed that ngspice 45 pumps DC through any diode junction charge
+       under a large swing, the standard diode included (46 to 193 nA a card).
+     - Each junction card is split into a capacitance-free diode with the kit's DC terms and a
+       linear capacitor at the kit's value for the well bias, with its temperature terms. The
+       microamperes that then remained under RF were Newton residue at ngspice's default reltol,
+       so the compression deck runs at reltol 1e-4.
+     - Junction bench and project row well_junction_dc (under 10 nA at every corner). Compression
+       prints the VDD33 current and both p-well voltages at 12 and 18 dBm, and project row
+       rf_supply_current holds the 18 dBm current at 1 uA or less.
+   * - R11
+     - medium
+     - Magic extracts the wells as fixed capacitors and no junction device, so junction cards
+       added above the drawn cell would count the well capacitance twice.
+     - The cell brings out PW1, DNW1, PW2 and DNW2 as ports. well_junctions, one level up, carries
+       the DC terms and only the share of p-well capacitance that brings each series chain to the
+       kit's value at 3.3 V (M1 128 fF, M2 131 fF, against 104 and 89 fF from Magic alone). The
+       substrate cards carry no capacitance.
+     - doc/notes/core-layout.rst (well chain at 0 V and 3.3 V against the kit), sparams on the
+       extracted core.
+   * - R12
+     - medium
+     - Magic builds the p-well only around diffusion and tap and bridges about 1.1 um, so widely
+       spaced groups would extract as separate body nets.
+     - Every gap inside a deep n-well is 0.9 um or less, with a contacted p+ ring round each
+       array. The layout script rebuilds the p-well as Magic does and stops when a well splits.
+     - LVS of sw_core (signoff/sw_core.toml).
+   * - R13
+     - low
+     - From RX at tt, TXEN pulses of 95 and 105 ns left M1 and M2 conducting together (16.4 and
+       22.8 ns with the gate 0.5 V above the lower of drain and source).
+     - A diode-connected nfet across each replica resistor makes the M1 and M2 replicas fast on
+       their turn-on edge and the M3 replica fast on its fall. The resistor sets the slow edge.
+     - Turnaround bench (TXEN pulses of 60 to 150 ns from RX, RXEN pulses of 110 to 200 ns from
+       TX), project rows series_overlap at every corner and series_overlap_mismatch over 10
+       samples at tt, fault m1_replica_diode_reversed, tests/test_overlap.py.
+   * - R14
+     - low
+     - The settling budget left out the interlock wait. M2's gate rose 100 ns after M1 was off
+       at tt, and settling reached 0.46 us at ss_hot against the 0.5 us target.
+     - M1 replica cut from 180 to 140 um, a wait of 1.8 to 2.1 times M1's fall out of conduction.
+       The budget prints the wait at each corner from the interlock_wait bench.
+     - Row settling. model/budget.py prints the wait table.
+   * - R15
+     - low
+     - Capacitance-only extraction has no metal resistance, and 1 ohm between C2 and M3 costs
+       about 1.5 dB of TX isolation.
+     - Internal RF straps are wide and short. The layout script prints each strap's squares and
+       ohms, the largest being about 0.13 ohm on M1's TX side and 0.08 ohm from C2 through M3 to
+       ground. Only the pad-side runs stay estimates in steerswitch.spice.
+     - Strap table in doc/notes/core-layout.rst.
+   * - R16
+     - low
+     - "No DC reaches any RF port" had no measurement.
+     - The powerup bench prints the largest settled DC on ANT, TX and RX over every pin state and
+       supply order, naming port and state in its post log.
+     - Project row rf_port_dc (1 mV or less at every corner), tests/test_post.py.
+   * - R17
+     - low
+     - At tt in RX mode S11 was -10.4 dB and S33 -10.0 dB, and the budget's fixed 0.2 dB share
+       hid that mismatch. M3's width bought far more TX isolation than needed.
+     - M3 cut from 18 to 8 groups. The budget now models the extracted core from its device
+       admittances, Magic's capacitors, the well cards, the tank and the pad runs, computes the
+       mismatch at each port, and agrees with sparams within 0.002 dB at every corner. *Open*:
+       RX loss on the extracted core stays above the plan's 1.20 dB at the worst corner, because
+       each M3 group removed buys 0.027 dB for about 1.2 dB of TX isolation and more C1 and C2
+       area makes it worse (doc/notes/rx-match-trade.rst). The limit of 2.2 dB is met.
+     - Row rx_insertion_loss, sparams figures rx_return_loss_db and rx_port_return_loss_db,
+       `make budget`.

@@ -65,7 +65,9 @@ def _stress(vectors, start, stop):
 
 def _supply_and_wells(vectors, power, start, stop):
     supply = tone.window_mean(*vectors["i(vdd33)"], start, stop)
+    # The row takes the magnitude, because a DC in either direction is a fault.
     return {f"idd33_{power}dbm_ua": -supply * 1e6,
+            f"idd33_{power}dbm_magnitude_ua": abs(supply) * 1e6,
             f"pw1_{power}dbm_v": tone.window_mean(*vectors["v(xdut.pw1)"], start, stop),
             f"pw2_{power}dbm_v": tone.window_mean(*vectors["v(xdut.pw2)"], start, stop)}
 

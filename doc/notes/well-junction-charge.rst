@@ -124,7 +124,7 @@ with M1's p-well at 1.0 and 0.6 mV, and a 400 ns run at 12 dBm read 0.019 uA wit
 n-wells at 3.300 V. With the committed cards (plain capacitors with tc1 and tc2, the same values
 at 27 C) the compression bench at tt reads 1.54 uA at 12 dBm and 4.76 uA at 18 dBm, with M1's
 p-well at +0.159 and +0.235 V and M2's at +0.064 and +0.148 V (previous cards: 6.42 and 1.26 uA,
-+0.169 and +0.026 V). The cards now hold no charge of their own, so the remaining DC comes from
-elsewhere on the wells, most likely the body junctions of M1 and M2 in the kit's MOS model, and is
-open. The compression deck takes 74 s at tt with the committed cards (84 s before). All figures
++0.169 and +0.026 V). The cards now hold no charge of their own. The remaining DC was later traced to
+Newton residue at ngspice's default reltol, not to a circuit current, and the compression deck
+now runs at reltol 1e-4 (doc/notes/tx-rf-supply-current.rst). The compression deck takes 74 s at tt with the committed cards (84 s before). All figures
 are schematic, from `signoff sim` runs at this revision.
