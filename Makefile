@@ -7,7 +7,8 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/steerswitch.toml
 CONFIGS := signoff/sw_core.toml signoff/steerswitch.toml
 CORNER  ?= tt
-BENCHES := sparams compression settling turnaround function powerup devtable junction
+SAMPLES ?= 0
+BENCHES := sparams compression settling turnaround interlock_wait function powerup devtable junction
 
 export TMPDIR := /tmp
 
@@ -67,9 +68,9 @@ budget: all
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
-# One bench at one corner: make settling CORNER=ss_cold
+# One bench at one corner on one thread: make settling CORNER=ss_cold
 $(BENCHES): all
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j 1
 
 clean:
 	rm -rf build
