@@ -7,3 +7,55 @@ Each note gives a failure met during design, its cause and its fix. Benches name
 control sources and 50 ohm ports. They are not kept in the repository, so their figures are
 schematic figures of the block alone and are not reproduced by CI. The figures of the whole IP
 come from the benches in benches/ under `signoff run`.
+
+The notes are listed in the following table.
+
+.. list-table:: Notes
+   :header-rows: 1
+
+   * - File
+     - Subject
+   * - bench-time-step.rst
+     - Bench figures that move with the time step
+   * - core-layout.rst
+     - Drawn switch core
+   * - core-ring-contacts.rst
+     - Ring contacts at the corners of the p+ rings
+   * - core-strip-coupling.rst
+     - Finger strips coupling TX to ANT
+   * - core-tie-enclosure.rst
+     - Well tie wires short of their contact
+   * - ctrl-interlock-margin.rst
+     - Interlock replica too short for M1 gate
+   * - ctrl-replica-turn-on.rst
+     - Interlock replicas behind the switch gates on short pulses
+   * - ctrl-sense-body-effect.rst
+     - Supply sense pfets lost to body effect
+   * - ctrl-sense-diode-stack.rst
+     - Two diodes starve the supply sense at ss_cold
+   * - kit-dnw-diode-rs.rst
+     - Deep n-well diodes stall every transient
+   * - powerup-current-window.rst
+     - Static current read from charging and integration ringing
+   * - rx-bias-time-constant.rst
+     - RX bias time constant above its target at ss_hot
+   * - rx-gate-share.rst
+     - RX switch gate share below one half
+   * - rx-match-trade.rst
+     - RX match on the extracted core
+   * - rx-pwell-rise.rst
+     - RX switch p-well rise with a coarse time step
+   * - rx-shunt-match.rst
+     - RX-mode match loaded by the RX shunt
+   * - rx-well-diode-instance.rst
+     - Well diodes written as plain diode elements
+   * - tank-retune.rst
+     - Tank detuned by the drawn core
+   * - tx-devtable-poly-scaling.rst
+     - Device table bias resistors load the finger group
+   * - tx-hot-pwell-offset.rst
+     - P-well offset of the finger group at 85 C
+   * - tx-rf-supply-current.rst
+     - Supply current under RF is Newton residue
+   * - well-junction-charge.rst
+     - Deep n-well junction cards pump DC under RF

@@ -17,43 +17,75 @@ antenna swing cannot turn it on. Controls of 3.3 V are made from two 1.8 V pins.
  RX o--+--[C2]--+--[ rx_switch: M2 in DNW, Rg2 Rb2 Rd2 ]--+--[C1]--+
        |       Rs2 ------------- VBRX --------------- Rs1
   [ rx_shunt: M3, Rg3 ]
-       |
-      VSS
+       |                sw_core = tx_switch + rx_switch + rx_shunt, drawn
+      VSS               well_junctions on PW1 DNW1 PW2 DNW2, one level up
  TXEN RXEN -> [ decode ] -> [ level_shift x2, supply_sense ] -> [ interlock, hv_driver x3 ] -> VGTX VGRX VBRX
 ```
 
-The switch core (sw_core) holds the three switches. The tank inductor is a lumped model with a Q
-of 10 and is never drawn.
+The switch core (sw_core) holds the three switches and is drawn by scripts/draw_core.py. It
+brings out the p-well and deep n-well nets of M1 and M2, because Magic extracts the wells as
+fixed capacitors and no junction device, and well_junctions adds the junctions' DC terms and the
+rest of their capacitance one level up. The tank inductor is a lumped model of 11.75 nH with a Q
+of 10 and is never drawn. The control chain is not drawn, and its runs to the core and the RF
+runs from the core to the pads stay estimated wire loads in ip/steerswitch.spice.
+
+The drawn core measures 251 x 144 um (36,343 um2). The picture below is written by
+scripts/draw_core.py (`make layout-update`).
+
+![sw_core layout](doc/sw_core_layout.png)
 
 ## 2. Results
 
-The table below gives every row of the specification. The figures come from the run
-`signoff run signoff/steerswitch.toml` (`make signoff`) on the schematic core with estimated wire
-loads, at the five corners tt, ss_hot, ss_cold, fs_cold and ff_hot. No figure is from an
-extracted layout yet, because the core is not drawn.
+The table below gives every row of the specification at tt and at the worst corner. The
+extracted figures come from `signoff run signoff/steerswitch.toml` (`make signoff`) at this
+revision, at the five corners tt, ss_hot, ss_cold, fs_cold and ff_hot. Every bench simulates
+the switch core extracted from its layout by Magic (capacitance only) with the lumped tank, and
+the control chain as its schematic. The schematic figures are the sign-off run of the revision
+before the core was drawn (commit 9d31550), with the schematic core and estimated wire loads,
+18 groups of M3 and the earlier replicas, so they also differ by the design changes since.
 
-| row | limit | tt | worst | worst corner |
-|---|---|---|---|---|
-| TX-mode insertion loss, 2.44 GHz | ≤ 1.8 dB | 0.41 dB | 0.50 dB | ss_hot |
-| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.99 dB | 1.15 dB | ss_hot |
-| TX-to-RX isolation, TX mode | ≥ 25 dB | 43.4 dB | 40.8 dB | ss_hot |
-| TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 35.4 dB | 32.5 dB | ss_hot |
-| TX-mode input P1dB | ≥ 21 dBm | ≥ 24 dBm | ≥ 24 dBm | every corner |
-| settling to 0.1 dB | ≤ 1 µs | 0.34 µs | 0.46 µs | ss_hot |
-| static current, both supplies, tt | ≤ 1 µA | 0.0025 µA | | |
-| function over the pin sequence | ≥ 0 dB | 2.02 dB | 1.86 dB | ss_hot |
-| controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V | ss_cold |
-| as above, 10 mismatch samples at tt | ≥ 0 V | 0.329 V | | |
-| Verilog-A model against transistors | ≤ 0.3 dB | not built | | |
-| logic bench, reset test, routed flow, slack | 0 failures, slack ≥ 0 | not built | | |
+| row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst (corner) |
+|---|---|---|---|---|---|
+| TX-mode insertion loss, 2.44 GHz | ≤ 1.8 dB | 0.41 dB | 0.50 dB | 0.60 dB | 0.69 dB (ss_hot) |
+| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.99 dB | 1.15 dB | 1.25 dB | 1.36 dB (ss_hot) |
+| TX-to-RX isolation, TX mode | ≥ 25 dB | 43.4 dB | 40.8 dB | 33.6 dB | 31.2 dB (ss_hot) |
+| TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 43.4 dB | 40.8 dB | 33.6 dB | 31.2 dB (ss_hot) |
+| TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 35.4 dB | 32.5 dB | 32.1 dB | 32.1 dB (tt) |
+| TX-mode input P1dB | ≥ 21 dBm, stretch ≥ 24 | ≥ 24 dBm | ≥ 24 dBm | ≥ 24 dBm | ≥ 24 dBm (every corner) |
+| settling to 0.1 dB | ≤ 1 µs | 0.34 µs | 0.46 µs | 0.32 µs | 0.45 µs (ss_hot) |
+| static current, both supplies, tt | ≤ 1 µA | 0.0025 µA | | 0.0036 µA | |
+| function over the pin sequence, tt | ≥ 0 dB | 2.02 dB | | 1.73 dB | |
+| function over the pin sequence | ≥ 0 dB | 2.02 dB | 1.86 dB | 1.73 dB | 1.59 dB (ss_hot) |
+| controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V | 0.33 V | 0.30 V (ss_hot) |
+| as above, 10 mismatch samples at tt | ≥ 0 V | 0.329 V | | 0.330 V | |
+| Verilog-A model against transistors | ≤ 0.3 dB | not built | | not built | |
+| logic bench, reset test, routed flow, slack | 0 failures, slack ≥ 0 | not built | | not built | |
 
-P1dB is a stated lower bound: the sweep ends at 24 dBm, where the gain has dropped by at most
-0.04 dB (ss_hot). The project adds four rows of its own. Peak |Vgs| and |Vgd| of M1 to M3 at the
-rated 18 dBm reach 4.83 V (fs_cold) against 5.5 V, peak |Vds| reaches 2.34 V against 10.5 V, and
-with VDD18 absent the controls rest in power-down with a margin of 0.30 V. On TX to RX with
-18 dBm still at TX, no turnaround peak at RX stands above its settled level by more than 1 dB
-(0.02 dB at tt, 0.11 dB at ss_hot). At 21 dBm the gate
-stress reaches 5.32 V (fs_cold).
+P1dB is a stated lower bound. The sweep ends at 24 dBm, where the gain has dropped by at most
+0.033 dB on the extracted core (ss_hot). The project adds rows of its own, all met on the
+extracted core at every corner, with the worst figure given in the table below.
+
+| project row | limit | extracted, worst (corner) |
+|---|---|---|
+| rated_gate_stress, peak \|Vgs\|, \|Vgd\| of M1 to M3 at 18 dBm | ≤ 5.5 V | 4.78 V (fs_cold) |
+| rated_drain_stress, peak \|Vds\| at 18 dBm | ≤ 10.5 V | 2.24 V (ss_cold) |
+| vdd18_absent_powerdown, controls in power-down while VDD18 is absent | ≥ 0 V | 0.30 V (ss_cold) |
+| turnaround_overshoot, RX peak over its settled level, TX to RX at 18 dBm | ≤ 1 dB | 0.086 dB (ss_hot) |
+| series_overlap, time M1 and M2 conduct together on short pin pulses | ≤ 0 ns | 0 ns (every corner) |
+| series_overlap_mismatch, as above over 10 samples at tt | ≤ 0 ns | 0 ns |
+| well_junction_dc, mean current of one well junction card under a 2.5 V sine | ≤ 10 nA | 0.41 nA (ss_hot) |
+| rf_supply_current, VDD33 current in TX mode with 18 dBm at TX | ≤ 1 µA | 0.11 µA (ff_hot) |
+| rf_port_dc, settled DC on ANT, TX and RX, every pin state and supply order | ≤ 1 mV | 7.0e-6 mV (tt) |
+
+At 21 dBm, the absolute maximum input, the gate stress reaches 5.27 V (fs_cold). The drawn core
+passes its own configuration, signoff/sw_core.toml, with SIGNOFF PASS: KLayout and Magic DRC,
+netgen LVS, and the TX-mode loss of the extracted core alone (0.47 dB at tt, 0.56 dB at ss_hot,
+against 1.8 dB). The crossings of the specification's ranges are in doc/crossings.rst.
+
+The plan's targets of 1.20 dB RX loss and 32 dB TX isolation are not met on the extracted core
+(1.36 dB and 31.2 dB at ss_hot). The RX loss is mostly mismatch from the series blocking
+capacitors and the shunt wiring at the drain, source and RX nodes, and no size trade reaches the
+target without taking TX isolation under its limit (doc/notes/rx-match-trade.rst).
 
 ## 3. Quick start
 
@@ -64,10 +96,15 @@ make
 make check
 ```
 
-`make` creates the Python environment in .venv and synthesises the decode logic to kit cells.
-`make check` runs pytest and `signoff run` on signoff/steerswitch.toml. One bench at one corner
-runs with `make BENCH CORNER=corner`, for example `make settling CORNER=ss_cold`, and
-`make budget` prints the loss and settling budget of model/budget.py at every corner.
+`make` creates the Python environment in .venv, synthesises the decode logic to kit cells and
+draws the core into build/layout. `make check` runs pytest and `signoff run` on each
+configuration, signoff/sw_core.toml (the drawn core: DRC, LVS, extraction and its own row) and
+signoff/steerswitch.toml (the whole IP, every row of the specification). The whole sign-off
+took 11 minutes on 8 cores (78 CPU minutes). One bench at one corner runs on one thread with
+`make BENCH CORNER=corner`, for example `make settling CORNER=ss_cold`. Three targets run
+outside CI: `make budget` prints the loss, isolation, time-constant and interlock-wait budget of
+model/budget.py at every corner and checks it against the sparams bench, `make crossings` runs
+the crossing corners of doc/crossings.rst, and `make layout-update` renews the layout picture.
 
 ## 4. Pins and modes
 
@@ -92,8 +129,9 @@ The pins select three modes. TXEN has priority, which protects the receiver.
 | 1 | x | TX | on | off | on |
 
 With VDD18 absent the IP rests in power-down. On a turnaround the controls break before they
-make. The PA must be quiet before TXEN falls: with 18 dBm still at TX in RX mode the off TX
-device conducts on the swing, and 4.4 to 5.7 dBm reaches RX over the corners (turnaround bench,
+make, and a short pulse on either pin never leaves both series devices conducting. The PA must
+be quiet before TXEN falls: with 18 dBm still at TX in RX mode the off TX device conducts on the
+swing, and 4.6 to 5.7 dBm reaches RX over the corners on the extracted core (turnaround bench,
 figure pa_rx_final_dbm).
 
 ## 5. Tools
@@ -107,17 +145,21 @@ which `make` installs.
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of rtl/decode.sv |
 | SKY130 (sky130A under PDK_ROOT) | device models and sky130_fd_sc_hd cells |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by signoff |
 | Python 3.11 | venv with numpy, scipy, scikit-rf, gdstk, matplotlib and pytest from PyPI |
 
-`.ci/run` installs what it uses and runs the two commands of section 3, then prints
-signoff/pending.
+`.ci/run` installs what it uses and runs the two commands of section 3, then prints the verdict
+of each configuration and signoff/pending.
 
 ## 6. Status
 
-signoff/pending lists every row that is not met and every part that is not built yet, namely the
-core layout and its extraction, the Verilog-A model, the decode bench and flow, the planted
-faults and the datasheet. The design review is recorded in doc/design_review.rst, and each design
-failure met so far has a note in doc/notes.
+signoff/pending lists every part that is not built yet, namely the Verilog-A model, the decode
+bench and flow, the model's and the logic's planted faults, and the datasheet. Every row that is
+built is met on the extracted core. The design review is recorded in doc/design_review.rst, and
+each design failure met so far has a note in doc/notes (listed in doc/notes/index.rst).
 
-The kit's deep n-well diode cards do not converge in ngspice 45, so the switches use project
-cards with the kit's parameters and no series resistance (doc/notes/kit-dnw-diode-rs.rst).
+The kit's deep n-well diode cards do not converge in ngspice 45 and pump DC under a large swing,
+so the switch uses project cards with the kit's DC parameters and a linear capacitor at the well
+bias (doc/notes/kit-dnw-diode-rs.rst, doc/notes/well-junction-charge.rst). The transient benches
+use KLU, and compression a reltol of 1e-4, because the default reltol leaves Newton residue that
+reads as supply current under RF (doc/notes/tx-rf-supply-current.rst).
