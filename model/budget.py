@@ -101,11 +101,15 @@ def bench_figures(config, bench, corner):
     return table
 
 
+def require(table, names, where):
+    missing = [name for name in names if name not in table]
+    if missing:
+        sys.exit(f"{where}: missing {', '.join(missing)}")
+
+
 def device_table(corner):
     table = bench_figures("signoff/steerswitch.toml", "devtable", corner)
-    missing = [name for name in FIGURES if name not in table]
-    if missing:
-        sys.exit(f"devtable at {corner}: missing {', '.join(missing)}")
+    require(table, FIGURES, f"devtable at {corner}")
     return table
 
 
@@ -144,9 +148,7 @@ def interlock_wait(corner):
     for case, leaving, entering, label in (("tx_rx", "m1", "m2", "TX to RX"),
                                            ("rx_tx", "m2", "m1", "RX to TX")):
         names = [f"{case}_{leaving}_off_ns", f"{case}_{entering}_gate_on_ns"]
-        missing = [name for name in names if name not in table]
-        if missing:
-            sys.exit(f"interlock_wait at {corner}: missing {', '.join(missing)}")
+        require(table, names, f"interlock_wait at {corner}")
         off, on = (table[name] for name in names)
         rows[f"{label}: {leaving.upper()} off, ns"] = off
         rows[f"{label}: {entering.upper()} gate on, ns"] = on
