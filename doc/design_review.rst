@@ -9,7 +9,10 @@ The plan was reviewed against the requirements before design work started (R1 to
 cases was raised on the same plan while the first circuit was built (S1 and S2), and a second
 round (R10 to R17) read the landed circuit, its waveforms and the layout plan. Each finding below
 has a failing case, the fix taken and the test or run that covers it. Rows marked *open* name
-what is still unmet.
+what is still unmet. The figures in the failing cases of R10 to R17 come from the
+review's own probe runs or from `signoff sim` runs on the schematic before each fix. The figures
+in the other columns come from the sign-off run on the extracted core that the README's
+results table names.
 
 .. list-table:: Findings and their coverage
    :header-rows: 1

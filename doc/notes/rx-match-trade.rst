@@ -89,3 +89,7 @@ capacitors make the loss worse, and a larger Rs buys 0.008 dB for 50 % more bias
 The sizes therefore stay as drawn (M3 8 groups, C1 and C2 6 units, Rs 22.8 um), and the plan's
 RX loss target of 1.20 dB stays unmet at ss_hot, at 1.383 dB. The plan's TX isolation target of
 32 dB is also unmet there, at 31.2 dB, so it was not traded further away.
+
+The figures above were run with the tank at 12.5 nH. With Ld at 11.75 nH (tank-retune.rst) the
+sign-off run reads an RX loss of 1.362 dB at ss_hot and 1.246 dB at tt on the extracted core,
+still above the plan's 1.20 dB.
