@@ -8,13 +8,13 @@ CONFIG  := signoff/steerswitch.toml
 CONFIGS := signoff/sw_core.toml signoff/steerswitch.toml
 CORNER  ?= tt
 SAMPLES ?= 0
-BENCHES := sparams compression settling turnaround interlock_wait function powerup devtable junction
+BENCHES := model sparams compression settling turnaround interlock_wait function powerup devtable junction
 
 export TMPDIR := /tmp
 
-.PHONY: all venv decode decode-update layout layout-update test signoff check budget crossings $(BENCHES) clean
+.PHONY: all venv decode decode-update osdi layout layout-update test signoff check budget crossings $(BENCHES) clean
 
-all: venv decode layout
+all: venv decode osdi layout
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -36,6 +36,15 @@ decode: venv
 
 decode-update: decode
 	cp build/decode/decode.spice ip/decode.spice
+
+# -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+osdi: build/model/steerswitch.osdi
+
+build/model/steerswitch.osdi: model/steerswitch.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # -----------------------------------------------------------------------------
 # Drawn switch core

@@ -64,3 +64,42 @@ def read_figures(path, names):
     if missing:
         raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
     return found
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file with one plot: {name: array}, complex where the plot is."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: raw file is missing")
+    lines = path.read_text().splitlines()
+    header, names, values = {}, [], []
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: not an ASCII raw file") from None
+    is_complex = "complex" in header.get("Flags", "")
+    names = [line.split()[1].lower() for line in lines[index + 1:index + 1 + count]]
+    body = " ".join(lines[index + 2 + count:]).split()
+    if len(names) != count or lines[index + 1 + count].strip() != "Values:":
+        raise MeasurementError(f"{path}: variable list is garbled")
+    if len(body) != points * (count + 1):
+        raise MeasurementError(f"{path}: {len(body)} fields, expected {points * (count + 1)}")
+    try:
+        for point in range(points):
+            fields = body[point * (count + 1) + 1:(point + 1) * (count + 1)]
+            if is_complex:
+                values.append([complex(*map(float, field.split(","))) for field in fields])
+            else:
+                values.append([float(field) for field in fields])
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{path}: value is not a number") from None
+    table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: value is not finite")
+    return {name: table[:, column] for column, name in enumerate(names)}
