@@ -9,10 +9,11 @@ CONFIGS := signoff/sw_core.toml signoff/steerswitch.toml
 CORNER  ?= tt
 SAMPLES ?= 0
 BENCHES := sparams compression settling turnaround interlock_wait function powerup devtable junction
+LOGIC   := logic_tb logic_flow
 
 export TMPDIR := /tmp
 
-.PHONY: all venv decode decode-update layout layout-update test signoff check budget crossings $(BENCHES) clean
+.PHONY: all venv decode decode-update layout layout-update test signoff check budget crossings $(BENCHES) $(LOGIC) clean
 
 all: venv decode layout
 
@@ -71,6 +72,10 @@ crossings: all
 # One bench at one corner on one thread: make settling CORNER=ss_cold
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j 1
+
+# Decode testbench in Icarus, and the ORFS flow of decode on two cores
+$(LOGIC): all
+	signoff sim $(CONFIG) $@ -j 1
 
 clean:
 	rm -rf build
