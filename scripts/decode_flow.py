@@ -20,9 +20,9 @@ CORES = 2
 
 # Liberty corner and its extraction rules. VDD18 spans 1.62 to 1.98 V and the
 # temperature -40 to 85 C. The slow corners take the kit's ss at 1.60 V at
-# both ends of temperature, because at that supply the cold one is the slower.
-# The fast corners take ff at 1.95 V, the highest the kit has, 30 mV short of
-# the 1.98 V maximum.
+# both ends of temperature, because near 1.6 V the cold corner can be the
+# slower one, as it is here. The fast corners take ff at 1.95 V, the highest
+# the kit has, 30 mV short of the 1.98 V maximum.
 CORNERS = {
     "ss_100C_1v60": "max",
     "ss_n40C_1v60": "max",

@@ -1,5 +1,5 @@
 # =============================================================================
-# flow.py    routed decode: timing, routing and netlist reports
+# flow.py    timing, routing and netlist reports of the routed decode
 # =============================================================================
 import json
 import re
