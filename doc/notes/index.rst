@@ -33,6 +33,8 @@ The notes are listed in the following table.
      - Supply sense pfets lost to body effect
    * - ctrl-sense-diode-stack.rst
      - Two diodes starve the supply sense at ss_cold
+   * - decode-logic-rows.rst
+     - Decode logic rows that could not fail
    * - kit-dnw-diode-rs.rst
      - Deep n-well diodes stall every transient
    * - powerup-current-window.rst
