@@ -59,7 +59,12 @@ before the core was drawn (commit 9d31550), with the schematic core and estimate
 | controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V | 0.33 V | 0.30 V (ss_hot) |
 | as above, 10 mismatch samples at tt | ≥ 0 V | 0.329 V | | 0.330 V | |
 | Verilog-A model against transistors | ≤ 0.3 dB | not built | | not built | |
-| logic bench, reset test, routed flow, slack | 0 failures, slack ≥ 0 | not built | | not built | |
+| logic bench, reset test, routed flow, slack | 0 failures, slack ≥ 0 | | | 0 failures, 0 unknown outputs, 0 violations | setup 0.51 ns (ss_n40C_1v60), hold 0.035 ns (ff_n40C_1v95) |
+
+The logic row's figures come from `signoff sim signoff/steerswitch.toml logic_tb logic_flow` at
+this revision, not from a whole sign-off run. They are the decode testbench on the RTL and on
+the gate-level netlist of ip/decode.spice, and the routed decode timed at the kit's slow and fast
+Liberty corners with a 5 % derate (doc/notes/decode-logic-rows.rst).
 
 P1dB is a stated lower bound. The sweep ends at 24 dBm, where the gain has dropped by at most
 0.033 dB on the extracted core (ss_hot). The project adds rows of its own, all met on the
@@ -105,6 +110,8 @@ took 11 minutes on 8 cores (78 CPU minutes). One bench at one corner runs on one
 outside CI: `make budget` prints the loss, isolation, time-constant and interlock-wait budget of
 model/budget.py at every corner and checks it against the sparams bench, `make crossings` runs
 the crossing corners of doc/crossings.rst, and `make layout-update` renews the layout picture.
+`make logic_tb` runs the decode testbench in Icarus, and `make logic_flow` the ORFS flow of
+decode on two cores.
 
 ## 4. Pins and modes
 
@@ -144,6 +151,8 @@ which `make` installs.
 | signoff | the sign-off command. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of rtl/decode.sv |
+| Icarus Verilog 13 | decode testbench, RTL and gate level |
+| OpenROAD and ORFS in FLOW_HOME | place, route and timing of decode |
 | SKY130 (sky130A under PDK_ROOT) | device models and sky130_fd_sc_hd cells |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the drawn core, run by signoff |
 | Python 3.11 | venv with numpy, scipy, scikit-rf, gdstk, matplotlib and pytest from PyPI |
@@ -153,10 +162,11 @@ of each configuration and signoff/pending.
 
 ## 6. Status
 
-signoff/pending lists every part that is not built yet, namely the Verilog-A model, the decode
-bench and flow, the model's and the logic's planted faults, and the datasheet. Every row that is
-built is met on the extracted core. The design review is recorded in doc/design_review.rst, and
-each design failure met so far has a note in doc/notes (listed in doc/notes/index.rst).
+signoff/pending lists every part that is not built yet, namely the Verilog-A model, the model's
+planted fault and the datasheet. Every analog row that is built is met on the extracted core, and
+the logic rows are met by the decode testbench and flow. The design review is recorded in
+doc/design_review.rst, and each design failure met so far has a note in doc/notes (listed in
+doc/notes/index.rst).
 
 The kit's deep n-well diode cards do not converge in ngspice 45 and pump DC under a large swing,
 so the switch uses project cards with the kit's DC parameters and a linear capacitor at the well
