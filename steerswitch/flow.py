@@ -75,7 +75,7 @@ def routed_netlist(text):
     ports, cells = {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         if words[0] == "port" and len(words) == 4:
             ports[words[1].lower()] = words[3]
