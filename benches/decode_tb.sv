@@ -34,11 +34,12 @@ module decode_tb;
     // -------------------------------------------------------------------------
     function automatic mode_t mode_of(input logic [1:0] pins);
         case (pins)
-            2'b00:   return POWER_DOWN;
-            2'b01:   return RECEIVE;
-            2'b10:   return TRANSMIT;
-            default: return TRANSMIT;
+            2'b00:        return POWER_DOWN;
+            2'b01:        return RECEIVE;
+            2'b10, 2'b11: return TRANSMIT;
+            default:      $fatal(1, "no mode for pins %b", pins);
         endcase
+        return POWER_DOWN;
     endfunction
 
     function automatic logic [3:0] expected(input mode_t mode);
