@@ -82,7 +82,7 @@ fillers were on VDD and VSS. dont_touch.tcl now joins the supplies first, and th
 checks the supply pins too.
 
 The comparison was seen to fail on a copy of the configuration without dont_touch.tcl and without
-DONT_BUFFER_PORTS, run with the tightened constraint of section 4. The script exited with 18
+DONT_BUFFER_PORTS, run with the tightened constraint of section 4. The script exited with 17
 differences: a buffer on each of the six ports (sky130_fd_sc_hd__clkdlybuf4s50_1), two
 sky130_fd_sc_hd__buf_4 added in placement, x1 (the tx buffer) removed and every pin of the other
 three cells on a new net.
