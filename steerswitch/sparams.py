@@ -43,6 +43,11 @@ def check_selected(network, mode, selected, blocked):
                 " ports swapped or mode not selected")
 
 
+def return_loss_band_worst(network, port):
+    """Smallest return loss at `port` over 2.400 to 2.4835 GHz, in dB."""
+    return float(np.min(_in_band(network, -transmission_db(network, port, port))))
+
+
 def figures(tx_mode, rx_mode):
     """Loss and isolation figures in dB (positive numbers), at 2.44 GHz and worst over the band."""
     check_selected(tx_mode, "TX", ("ANT", "TX"), [("RX", "TX"), ("RX", "ANT")])
@@ -52,7 +57,7 @@ def figures(tx_mode, rx_mode):
     rx_loss = -transmission_db(rx_mode, "RX", "ANT")
     tx_isolation = -transmission_db(tx_mode, "RX", "TX")
     rx_isolation = -transmission_db(rx_mode, "RX", "TX")
-    return {
+    values = {
         "tx_il_db": _at_centre(tx_mode, tx_loss),
         "rx_il_db": _at_centre(rx_mode, rx_loss),
         "tx_iso_db": _at_centre(tx_mode, tx_isolation),
@@ -65,3 +70,7 @@ def figures(tx_mode, rx_mode):
         "rx_return_loss_db": _at_centre(rx_mode, -transmission_db(rx_mode, "ANT", "ANT")),
         "rx_port_return_loss_db": _at_centre(rx_mode, -transmission_db(rx_mode, "RX", "RX")),
     }
+    for mode, network in (("tx", tx_mode), ("rx", rx_mode)):
+        for port in PORTS:
+            values[f"{mode}_mode_{port.lower()}_return_loss_band_worst_db"] = return_loss_band_worst(network, port)
+    return values

@@ -113,3 +113,41 @@ def test_band_must_be_covered(tmp_path):
     narrow.port_names = ["ANT", "TX", "RX"]
     with pytest.raises(MeasurementError, match="span"):
         sparams.figures(round_trip(tmp_path, narrow, "tx"), round_trip(tmp_path, network(RX_MODE), "rx"))
+
+
+# Reflections per port, unequal so that a swapped port or mode shows
+TX_MODE_REFLECTION = {"ANT": 0.1, "TX": 0.2, "RX": 0.05}
+RX_MODE_REFLECTION = {"ANT": 0.3, "TX": 0.02, "RX": 0.25}
+
+
+def reflecting(entries, reflections):
+    net = network(entries)
+    for index, port in enumerate(("ANT", "TX", "RX")):
+        net.s[:, index, index] = reflections[port]
+    return net
+
+
+def test_return_loss_of_each_port_and_mode(tmp_path):
+    figures = sparams.figures(round_trip(tmp_path, reflecting(TX_MODE, TX_MODE_REFLECTION), "tx"),
+                              round_trip(tmp_path, reflecting(RX_MODE, RX_MODE_REFLECTION), "rx"))
+    for mode, reflections in (("tx", TX_MODE_REFLECTION), ("rx", RX_MODE_REFLECTION)):
+        for port, magnitude in reflections.items():
+            expected = -20 * np.log10(magnitude)
+            name = f"{mode}_mode_{port.lower()}_return_loss_band_worst_db"
+            assert figures[name] == pytest.approx(expected, abs=0.005), name
+
+
+@pytest.mark.parametrize("edges", [(0.1, 0.2), (0.2, 0.1)])
+def test_return_loss_worst_is_the_smallest_in_either_order(tmp_path, edges):
+    tx = reflecting(TX_MODE, TX_MODE_REFLECTION)
+    tx.s[:, 2, 2] = np.linspace(*edges, len(FREQUENCY))
+    figures = sparams.figures(round_trip(tmp_path, tx, "tx"),
+                              round_trip(tmp_path, reflecting(RX_MODE, RX_MODE_REFLECTION), "rx"))
+    assert figures["tx_mode_rx_return_loss_band_worst_db"] == pytest.approx(13.979, abs=0.005)
+
+
+def test_return_loss_needs_the_whole_band(tmp_path):
+    narrow = reflecting(TX_MODE, TX_MODE_REFLECTION)[:90]
+    narrow.port_names = ["ANT", "TX", "RX"]
+    with pytest.raises(MeasurementError, match="span"):
+        sparams.return_loss_band_worst(round_trip(tmp_path, narrow, "tx"), "ANT")
