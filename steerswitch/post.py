@@ -283,6 +283,9 @@ SETTLE_BEFORE_CHECK_S = 50e-9
 CURRENT_WINDOW_S = 1e-6
 RF_PORTS = ("ant", "tx", "rx")
 
+# Static current is also given for each state alone, the largest of its checkpoints
+STATIC_STATES = ("pd", "rx", "tx", "vdd18_absent")
+
 
 def _expected(vgtx_high, vgrx_high, vbrx_high, supply):
     return np.array([vgtx_high, vgrx_high, vbrx_high], float) * supply
@@ -313,7 +316,8 @@ def powerup_figures(folder):
     deck = read_deck(folder)
     checks = [parameter(deck, name) for name in ("t_b", "t_c", "t_d", "t_a2", "t_drop", "t_end")]
     second_supply = parameter(deck, "t_second")
-    margins, absent_margins, currents = [], [], []
+    margins, absent_margins = [], []
+    currents = {state: [] for state in STATIC_STATES}
     worst_dc = (0.0, None)
     files = sorted(Path(folder).glob("powerup_*_*.txt"))
     if len(files) != 8:
@@ -341,7 +345,7 @@ def powerup_figures(folder):
 
             supplied = sum(tone.window_mean(*vectors[name], at - CURRENT_WINDOW_S, at)
                            for name in ("i(vdd33)", "i(vdd18)"))
-            currents.append(-supplied * 1e6)
+            currents["vdd18_absent" if vdd18_absent else mode.lower()].append(-supplied * 1e6)
 
             port, level = port_dc(vectors, at - CURRENT_WINDOW_S, at)
             if worst_dc[1] is None or abs(level) > abs(worst_dc[0]):
@@ -349,11 +353,18 @@ def powerup_figures(folder):
                                    f", {path.name}")
     if not absent_margins:
         raise MeasurementError("no checkpoint with VDD18 absent")
+    empty = [state for state, values in currents.items() if not values]
+    if empty:
+        raise MeasurementError(f"no current checkpoint in state {', '.join(empty)}")
+    every = [value for values in currents.values() for value in values]
     print(f"largest RF-port DC {worst_dc[0] * 1e3:.4g} mV on {worst_dc[1]}", file=sys.stderr)
-    return {"level_margin_v": float(min(margins)), "vdd18_absent_margin_v": float(min(absent_margins)),
-            "idd_ua": float(max(currents)),
-            "idd_least_ua": float(min(currents)),
-            "rf_port_dc_mv": abs(worst_dc[0]) * 1e3}
+    figures = {"level_margin_v": float(min(margins)), "vdd18_absent_margin_v": float(min(absent_margins)),
+               "idd_ua": float(max(every)),
+               "idd_least_ua": float(min(every)),
+               "rf_port_dc_mv": abs(worst_dc[0]) * 1e3}
+    for state, values in currents.items():
+        figures[f"idd_{state}_ua"] = float(max(values))
+    return figures
 
 
 # -----------------------------------------------------------------------------
