@@ -33,6 +33,8 @@ def sparams_figures(folder):
 SWEEP_DBM = (12, 14, 16, 18, 20, 22, 24)
 STRESS_DBM = (18, 21)
 SUPPLY_DBM = (12, 18)
+HARMONIC_DBM = 18
+HARMONIC_ORDERS = (2, 3)
 WINDOW_CYCLES = 20
 
 DEVICES = {
@@ -72,6 +74,19 @@ def _supply_and_wells(vectors, power, start, stop):
             f"pw2_{power}dbm_v": tone.window_mean(*vectors["v(xdut.pw2)"], start, stop)}
 
 
+# The floor is the larger of the source's own harmonics, read through the same
+# resampling, and the largest bin between the harmonics at ANT. Neither holds a
+# Newton residue that repeats every cycle, which lands on the harmonics.
+def _harmonics(vectors, power, start):
+    levels = tone.harmonics_dbc(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES, HARMONIC_ORDERS)
+    source = tone.harmonics_dbc(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES, HARMONIC_ORDERS)
+    between = tone.between_harmonics_dbc(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES,
+                                         max(HARMONIC_ORDERS) + 1)
+    figures = {f"h{order}_{power}dbm_dbc": level for order, level in levels.items()}
+    figures[f"harmonic_floor_{power}dbm_dbc"] = max(max(source.values()), between)
+    return figures
+
+
 def compression_figures(folder):
     deck = read_deck(folder)
     figures = {}
@@ -102,6 +117,8 @@ def compression_figures(folder):
                 value for name, value in peaks.items() if name.endswith("vds"))
         if power in SUPPLY_DBM:
             figures.update(_supply_and_wells(vectors, power, start, stop))
+        if power == HARMONIC_DBM:
+            figures.update(_harmonics(vectors, power, start))
 
     point, is_bound, drop = compression.p1db(input_dbm, output_dbm)
     figures["p1db_dbm"] = point

@@ -32,11 +32,47 @@ def _uniform(time, value, start, cycles, frequency):
     return CubicSpline(time[near], value[near])(grid)
 
 
+def bins(time, value, frequency, start, cycles):
+    """Peak amplitude of every FFT bin over `cycles` whole cycles from `start`; bin k is k / cycles harmonics."""
+    samples = _uniform(time, value, start, cycles, frequency)
+    return np.abs(np.fft.rfft(samples) * 2 / len(samples))
+
+
 def spectrum(time, value, frequency, start, cycles):
     """Peak amplitudes of the harmonics of `frequency` over `cycles` whole cycles from `start`."""
-    samples = _uniform(time, value, start, cycles, frequency)
-    bins = np.fft.rfft(samples) * 2 / len(samples)
-    return np.abs(bins[cycles::cycles])
+    return bins(time, value, frequency, start, cycles)[cycles::cycles]
+
+
+def _fundamental(amplitudes, cycles):
+    fundamental = amplitudes[cycles]
+    if not np.isfinite(fundamental) or fundamental <= 0:
+        raise MeasurementError("no fundamental to refer the harmonics to")
+    return fundamental
+
+
+def harmonics_dbc(time, value, frequency, start, cycles, orders):
+    """{order: level in dBc} of the harmonics of `frequency` named in `orders`."""
+    amplitudes = bins(time, value, frequency, start, cycles)
+    fundamental = _fundamental(amplitudes, cycles)
+    if min(orders) < 2 or max(orders) * cycles >= len(amplitudes):
+        raise MeasurementError(f"harmonic orders {orders} are outside 2 to {(len(amplitudes) - 1) // cycles}")
+    return {order: float(20 * np.log10(max(amplitudes[order * cycles], 1e-300) / fundamental))
+            for order in orders}
+
+
+def between_harmonics_dbc(time, value, frequency, start, cycles, highest):
+    """Largest bin that is not a harmonic, DC to harmonic `highest`, in dBc.
+
+    Integration noise and leakage of a drifting envelope land in these bins, so
+    they give the level below which a harmonic cannot be told from the data.
+    """
+    amplitudes = bins(time, value, frequency, start, cycles)
+    fundamental = _fundamental(amplitudes, cycles)
+    index = np.arange(1, highest * cycles)
+    index = index[index % cycles != 0]
+    if index.size == 0 or index[-1] >= len(amplitudes):
+        raise MeasurementError(f"no bins between the harmonics up to {highest}")
+    return float(20 * np.log10(max(np.max(amplitudes[index]), 1e-300) / fundamental))
 
 
 def amplitude(time, value, frequency, start, cycles):

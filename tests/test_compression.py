@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from steerswitch import MeasurementError, compression, tone
+from steerswitch import MeasurementError, compression, post, tone
 
 CARRIER = 2.44e9
 SWEEP = np.arange(12, 25, 2)
@@ -76,3 +76,49 @@ def test_fft_reads_power_not_voltage():
 def test_bad_sweeps_fail(inputs, outputs):
     with pytest.raises(MeasurementError):
         compression.p1db(inputs, outputs)
+
+
+def bench_time(stop, seed=5):
+    """Steps of 7 to 10 ps, as the compression bench saves them."""
+    steps = np.random.default_rng(seed).uniform(7e-12, 10e-12, int(stop / 7e-12) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def distorted(time, h2_dbc, h3_dbc, spur_dbc=-300.0):
+    phase = 2 * np.pi * CARRIER * time
+    return 0.8 * (np.sin(phase) + 10 ** (h2_dbc / 20) * np.cos(2 * phase + 0.3)
+                  + 10 ** (h3_dbc / 20) * np.sin(3 * phase + 1.1) + 10 ** (spur_dbc / 20) * np.sin(2.5 * phase))
+
+
+@pytest.mark.parametrize("h2, h3", [(-40.0, -60.0), (-70.0, -55.0)])
+def test_harmonics_known_answer(h2, h3):
+    time = bench_time(20e-9)
+    start = time[-1] - 20 / CARRIER
+    vectors = {"v(ant)": (time, distorted(time, h2, h3, spur_dbc=-95.0)),
+               "v(pa)": (time, 2.0 * np.sin(2 * np.pi * CARRIER * time))}
+    figures = post._harmonics(vectors, 18, start)
+    assert figures["h2_18dbm_dbc"] == pytest.approx(h2, abs=0.1)
+    assert figures["h3_18dbm_dbc"] == pytest.approx(h3, abs=0.1)
+    assert figures["harmonic_floor_18dbm_dbc"] == pytest.approx(-95.0, abs=0.5)
+
+
+def test_floor_of_a_clean_tone_is_far_below_the_harmonics():
+    time = bench_time(20e-9)
+    start = time[-1] - 20 / CARRIER
+    clean = 2.0 * np.sin(2 * np.pi * CARRIER * time)
+    assert max(tone.harmonics_dbc(time, clean, CARRIER, start, 20, (2, 3)).values()) < -120
+    assert tone.between_harmonics_dbc(time, clean, CARRIER, start, 20, 4) < -120
+
+
+def test_harmonics_of_missing_or_garbled_data_fail():
+    time = bench_time(20e-9)
+    start = time[-1] - 20 / CARRIER
+    with pytest.raises(MeasurementError, match="fundamental"):
+        tone.harmonics_dbc(time, np.zeros_like(time), CARRIER, start, 20, (2, 3))
+    with pytest.raises(MeasurementError, match="outside"):
+        tone.harmonics_dbc(time, distorted(time, -40, -60), CARRIER, start, 20, (1, 2))
+    with pytest.raises(MeasurementError, match="outside the data"):
+        tone.harmonics_dbc(time, distorted(time, -40, -60), CARRIER, start + 1e-9, 20, (2, 3))
+    with pytest.raises(MeasurementError, match="fundamental"):
+        tone.between_harmonics_dbc(time, np.zeros_like(time), CARRIER, start, 20, 4)
