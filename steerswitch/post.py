@@ -74,9 +74,11 @@ def _supply_and_wells(vectors, power, start, stop):
             f"pw2_{power}dbm_v": tone.window_mean(*vectors["v(xdut.pw2)"], start, stop)}
 
 
-# The floor is the larger of the source's own harmonics, read through the same
-# resampling, and the largest bin between the harmonics at ANT. Neither holds a
-# Newton residue that repeats every cycle, which lands on the harmonics.
+# The floor is the larger of the source's own harmonics through the same
+# resampling and the largest bin between the harmonics at ANT. A Newton residue
+# that repeats every cycle lands on the harmonics and is not in it: at tt, H3
+# read -72.3, -70.4 and -71.6 dBc at reltol 1e-4, 1e-5 and 1e-6, and H2 stayed
+# within 0.2 dB (doc/notes/harmonic-reltol.rst).
 def _harmonics(vectors, power, start):
     levels = tone.harmonics_dbc(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES, HARMONIC_ORDERS)
     source = tone.harmonics_dbc(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES, HARMONIC_ORDERS)
@@ -87,23 +89,43 @@ def _harmonics(vectors, power, start):
     return figures
 
 
+def _windows(vectors):
+    """Start of the last window and of the one before it."""
+    stop = vectors["v(pa)"][0][-1]
+    start = stop - WINDOW_CYCLES / CARRIER_HZ
+    return start, start - WINDOW_CYCLES / CARRIER_HZ
+
+
+# Source and load are read the same way, so the gain is kept and the nominal
+# input power replaces the resampled one.
+def through_gain_db(vectors, start):
+    source = tone.amplitude(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES)
+    load = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES)
+    return float(tone.load_dbm(load) - tone.available_dbm(source))
+
+
+def gain_sweep(folder):
+    """Nominal input powers of the sweep and the TX-to-ANT gain at each, in dB."""
+    deck = read_deck(folder)
+    gains = []
+    for power in SWEEP_DBM:
+        vectors = load_vectors(folder, deck, f"comp_{power}.txt")
+        gains.append(through_gain_db(vectors, _windows(vectors)[0]))
+    return [float(power) for power in SWEEP_DBM], gains
+
+
 def compression_figures(folder):
     deck = read_deck(folder)
     figures = {}
     input_dbm, output_dbm, drifts = [], [], []
     for power in sorted(set(SWEEP_DBM) | set(STRESS_DBM)):
         vectors = load_vectors(folder, deck, f"comp_{power}.txt")
-        time = vectors["v(pa)"][0]
-        stop = time[-1]
-        start = stop - WINDOW_CYCLES / CARRIER_HZ
-        earlier = start - WINDOW_CYCLES / CARRIER_HZ
-        source = tone.amplitude(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES)
+        stop = vectors["v(pa)"][0][-1]
+        start, earlier = _windows(vectors)
         load = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES)
         load_earlier = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, earlier, WINDOW_CYCLES)
         if power in SWEEP_DBM:
-            # Source and load are read the same way, so the gain is kept and the
-            # nominal input power replaces the resampled one.
-            gain = float(tone.load_dbm(load) - tone.available_dbm(source))
+            gain = through_gain_db(vectors, start)
             input_dbm.append(float(power))
             output_dbm.append(power + gain)
             drifts.append(abs(20 * np.log10(load / load_earlier)))

@@ -122,3 +122,13 @@ def test_harmonics_of_missing_or_garbled_data_fail():
         tone.harmonics_dbc(time, distorted(time, -40, -60), CARRIER, start + 1e-9, 20, (2, 3))
     with pytest.raises(MeasurementError, match="fundamental"):
         tone.between_harmonics_dbc(time, np.zeros_like(time), CARRIER, start, 20, 4)
+
+
+def test_through_gain_of_a_matched_6_db_pad():
+    time = bench_time(20e-9)
+    start = time[-1] - 20 / CARRIER
+    phase = 2 * np.pi * CARRIER * time
+    vectors = {"v(pa)": (time, 2.0 * np.sin(phase)), "v(ant)": (time, 0.5 * np.sin(phase - 0.7))}
+    assert post.through_gain_db(vectors, start) == pytest.approx(-6.0206, abs=0.005)
+    swapped = {"v(pa)": vectors["v(ant)"], "v(ant)": vectors["v(pa)"]}
+    assert post.through_gain_db(swapped, start) == pytest.approx(18.0618, abs=0.005)
