@@ -33,6 +33,8 @@ The notes are listed in the following table.
      - Supply sense pfets lost to body effect
    * - ctrl-sense-diode-stack.rst
      - Two diodes starve the supply sense at ss_cold
+   * - harmonic-reltol.rst
+     - Third harmonic that moves with reltol
    * - kit-dnw-diode-rs.rst
      - Deep n-well diodes stall every transient
    * - powerup-current-window.rst
