@@ -12,7 +12,8 @@ BENCHES := sparams compression settling turnaround interlock_wait function power
 
 export TMPDIR := /tmp
 
-.PHONY: all venv decode decode-update layout layout-update test signoff check budget crossings $(BENCHES) clean
+.PHONY: all venv decode decode-update layout layout-update test signoff check budget crossings datasheet \
+        schematic $(BENCHES) clean
 
 all: venv decode layout
 
@@ -67,6 +68,19 @@ budget: all
 # Crossings of the specification's ranges, outside CI; build/crossings/summary.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# Datasheet pictures in doc/datasheet and build/datasheet/characteristics.md
+# from a sign-off run, outside CI: make datasheet RUN=build/signoff/steerswitch
+RUN               ?= build/signoff/steerswitch
+DATASHEET_OPTIONS ?=
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --run $(RUN) $(DATASHEET_OPTIONS)
+
+# Every row bench on the schematic core at the five corners, outside CI;
+# build/schematic/values.csv. SCHEMATIC_OPTIONS="--bench sparams --corner tt"
+SCHEMATIC_OPTIONS ?=
+schematic: all
+	$(PYTHON) scripts/schematic.py $(SCHEMATIC_OPTIONS)
 
 # One bench at one corner on one thread: make settling CORNER=ss_cold
 $(BENCHES): all
