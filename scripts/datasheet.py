@@ -22,13 +22,13 @@ from steerswitch import MeasurementError, post, tone, touchstone  # noqa: E402
 from steerswitch.deck import load_vectors, parameter, read_deck  # noqa: E402
 from steerswitch.spice_data import FIGURE_LINE  # noqa: E402
 
-RUN = Path("build/signoff/steerswitch")
-CONFIG = Path("signoff/steerswitch.toml")
-PICTURES = Path("doc/datasheet")
-TABLE = Path("build/datasheet/characteristics.md")
-TYPICAL = "tt"
+RUN           = Path("build/signoff/steerswitch")
+CONFIG        = Path("signoff/steerswitch.toml")
+PICTURES      = Path("doc/datasheet")
+TABLE         = Path("build/datasheet/characteristics.md")
+TYPICAL       = "tt"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-MODEL_HEADER = ["corner", "input_dbm", "gain_db"]
+MODEL_HEADER  = ["corner", "input_dbm", "gain_db"]
 
 # A harmonic closer than this to the floor of its own waveform is refused
 HARMONIC_MARGIN_DB = 10.0
@@ -39,13 +39,13 @@ BOUND_FLAGS = {"compression.p1db_dbm": "p1db_is_lower_bound"}
 # Agreement between values.csv and the figure printed in the run folder
 PRINTED_DIGITS_REL = 1e-5
 
-BAND_HZ = (2.400e9, 2.4835e9)
-PORTS = ("ANT", "TX", "RX")
-MODES = ("tx", "rx")
+BAND_HZ      = (2.400e9, 2.4835e9)
+PORTS        = ("ANT", "TX", "RX")
+MODES        = ("tx", "rx")
 SETTLE_NAMES = {"pd_tx": "power-down to TX", "pd_rx": "power-down to RX",
                 "tx_rx": "TX to RX", "rx_tx": "RX to TX"}
-PIXELS = (700, 450)
-DPI = 100
+PIXELS       = (700, 450)
+DPI          = 100
 
 
 class RunError(Exception):
@@ -69,7 +69,8 @@ FIGURES = [
     ("compression", "gain_drop_24dbm_db", "TX-mode gain drop at 24 dBm against 12 dBm", "dB"),
     ("compression", "h2_18dbm_dbc", "Second harmonic at ANT, 18 dBm at TX", "dBc"),
     ("compression", "h3_18dbm_dbc", "Third harmonic at ANT, 18 dBm at TX", "dBc"),
-    ("compression", "harmonic_floor_18dbm_dbc", "Floor of the harmonic reading at 18 dBm", "dBc"),
+    ("compression", "harmonic_floor_18dbm_dbc",
+     "Floor of the harmonic reading at 18 dBm, resampling and bins between harmonics", "dBc"),
 ] + [
     ("settling", f"{case}_settle_us", f"Settling to 0.1 dB, {name}", "us") for case, name in SETTLE_NAMES.items()
 ] + [
@@ -77,6 +78,7 @@ FIGURES = [
     ("powerup", "idd_rx_ua", "Static current, both supplies, RX mode", "uA"),
     ("powerup", "idd_tx_ua", "Static current, both supplies, TX mode", "uA"),
     ("powerup", "idd_vdd18_absent_ua", "Static current, VDD33 up and VDD18 absent", "uA"),
+    ("powerup", "idd_least_ua", "Smallest static current reading, whose sign shows the reading's floor", "uA"),
 ]
 
 
@@ -564,7 +566,7 @@ def split_at(powers, gains, top):
 def draw_gain(run, corners, out, model=None, fit_top_dbm=None):
     figure, axes = _figure()
     axis = axes[0][0]
-    sources = []
+    sources, read = [], []
     for corner in corners:
         folder = Path(run) / "spec" / "compression" / corner
         if not folder.is_dir():
@@ -578,10 +580,11 @@ def draw_gain(run, corners, out, model=None, fit_top_dbm=None):
         if abs(printed - gains[0]) > 1e-4:
             raise RunError(f"{folder}: gain at 12 dBm reads {gains[0]:.5f} dB, the post printed {printed:.5f} dB")
         axis.plot(powers, gains, "-o", markersize=3, color=_colour(corner), label=f"{corner}, transistors")
+        read.append(corner)
     if not sources:
         raise RunError(f"{run}: no compression run folder")
 
-    title = f"TX-mode gain against input power, {_netlist_text(sources)}"
+    title = f"TX-mode gain against input power, {_netlist_text(sources)}, {', '.join(read)}"
     if model is not None:
         for corner, (powers, gains) in model.items():
             fitted, extrapolated = split_at(powers, gains, fit_top_dbm)
@@ -590,7 +593,8 @@ def draw_gain(run, corners, out, model=None, fit_top_dbm=None):
             if extrapolated is not None:
                 axis.plot(*extrapolated, ":", color=_colour(corner), label=f"{corner}, model, extrapolated")
         axis.axvline(fit_top_dbm, color="gray", linewidth=0.8)
-        title += f",\nand model fitted up to {fit_top_dbm:g} dBm (dashed)"
+        title += (f",\nmodel fitted up to {fit_top_dbm:g} dBm (dashed) and extrapolated beyond (dotted), "
+                  f"{', '.join(model)}")
     axis.set_xlabel("available input power at TX (dBm)")
     axis.set_ylabel("gain, TX to ANT (dB)")
     axis.grid(True, alpha=0.3)
