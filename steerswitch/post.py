@@ -33,6 +33,8 @@ def sparams_figures(folder):
 SWEEP_DBM = (12, 14, 16, 18, 20, 22, 24)
 STRESS_DBM = (18, 21)
 SUPPLY_DBM = (12, 18)
+HARMONIC_DBM = 18
+HARMONIC_ORDERS = (2, 3)
 WINDOW_CYCLES = 20
 
 DEVICES = {
@@ -72,23 +74,58 @@ def _supply_and_wells(vectors, power, start, stop):
             f"pw2_{power}dbm_v": tone.window_mean(*vectors["v(xdut.pw2)"], start, stop)}
 
 
+# The floor is the larger of the source's own harmonics through the same
+# resampling and the largest bin between the harmonics at ANT. A Newton residue
+# that repeats every cycle lands on the harmonics and is not in it: at tt, H3
+# read -72.3, -70.4 and -71.6 dBc at reltol 1e-4, 1e-5 and 1e-6, and H2 stayed
+# within 0.2 dB (doc/notes/harmonic-reltol.rst).
+def _harmonics(vectors, power, start):
+    levels = tone.harmonics_dbc(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES, HARMONIC_ORDERS)
+    source = tone.harmonics_dbc(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES, HARMONIC_ORDERS)
+    between = tone.between_harmonics_dbc(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES,
+                                         max(HARMONIC_ORDERS) + 1)
+    figures = {f"h{order}_{power}dbm_dbc": level for order, level in levels.items()}
+    figures[f"harmonic_floor_{power}dbm_dbc"] = max(max(source.values()), between)
+    return figures
+
+
+def _windows(vectors):
+    """Start of the last window and of the one before it."""
+    stop = vectors["v(pa)"][0][-1]
+    start = stop - WINDOW_CYCLES / CARRIER_HZ
+    return start, start - WINDOW_CYCLES / CARRIER_HZ
+
+
+# Source and load are read the same way, so the gain is kept and the nominal
+# input power replaces the resampled one.
+def through_gain_db(vectors, start):
+    source = tone.amplitude(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES)
+    load = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES)
+    return float(tone.load_dbm(load) - tone.available_dbm(source))
+
+
+def gain_sweep(folder):
+    """Nominal input powers of the sweep and the TX-to-ANT gain at each, in dB."""
+    deck = read_deck(folder)
+    gains = []
+    for power in SWEEP_DBM:
+        vectors = load_vectors(folder, deck, f"comp_{power}.txt")
+        gains.append(through_gain_db(vectors, _windows(vectors)[0]))
+    return [float(power) for power in SWEEP_DBM], gains
+
+
 def compression_figures(folder):
     deck = read_deck(folder)
     figures = {}
     input_dbm, output_dbm, drifts = [], [], []
     for power in sorted(set(SWEEP_DBM) | set(STRESS_DBM)):
         vectors = load_vectors(folder, deck, f"comp_{power}.txt")
-        time = vectors["v(pa)"][0]
-        stop = time[-1]
-        start = stop - WINDOW_CYCLES / CARRIER_HZ
-        earlier = start - WINDOW_CYCLES / CARRIER_HZ
-        source = tone.amplitude(*vectors["v(pa)"], CARRIER_HZ, start, WINDOW_CYCLES)
+        stop = vectors["v(pa)"][0][-1]
+        start, earlier = _windows(vectors)
         load = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES)
         load_earlier = tone.amplitude(*vectors["v(ant)"], CARRIER_HZ, earlier, WINDOW_CYCLES)
         if power in SWEEP_DBM:
-            # Source and load are read the same way, so the gain is kept and the
-            # nominal input power replaces the resampled one.
-            gain = float(tone.load_dbm(load) - tone.available_dbm(source))
+            gain = through_gain_db(vectors, start)
             input_dbm.append(float(power))
             output_dbm.append(power + gain)
             drifts.append(abs(20 * np.log10(load / load_earlier)))
@@ -102,6 +139,8 @@ def compression_figures(folder):
                 value for name, value in peaks.items() if name.endswith("vds"))
         if power in SUPPLY_DBM:
             figures.update(_supply_and_wells(vectors, power, start, stop))
+        if power == HARMONIC_DBM:
+            figures.update(_harmonics(vectors, power, start))
 
     point, is_bound, drop = compression.p1db(input_dbm, output_dbm)
     figures["p1db_dbm"] = point
@@ -283,6 +322,9 @@ SETTLE_BEFORE_CHECK_S = 50e-9
 CURRENT_WINDOW_S = 1e-6
 RF_PORTS = ("ant", "tx", "rx")
 
+# Static current is also given for each state alone, the largest of its checkpoints
+STATIC_STATES = ("pd", "rx", "tx", "vdd18_absent")
+
 
 def _expected(vgtx_high, vgrx_high, vbrx_high, supply):
     return np.array([vgtx_high, vgrx_high, vbrx_high], float) * supply
@@ -313,7 +355,8 @@ def powerup_figures(folder):
     deck = read_deck(folder)
     checks = [parameter(deck, name) for name in ("t_b", "t_c", "t_d", "t_a2", "t_drop", "t_end")]
     second_supply = parameter(deck, "t_second")
-    margins, absent_margins, currents = [], [], []
+    margins, absent_margins = [], []
+    currents = {state: [] for state in STATIC_STATES}
     worst_dc = (0.0, None)
     files = sorted(Path(folder).glob("powerup_*_*.txt"))
     if len(files) != 8:
@@ -341,7 +384,7 @@ def powerup_figures(folder):
 
             supplied = sum(tone.window_mean(*vectors[name], at - CURRENT_WINDOW_S, at)
                            for name in ("i(vdd33)", "i(vdd18)"))
-            currents.append(-supplied * 1e6)
+            currents["vdd18_absent" if vdd18_absent else mode.lower()].append(-supplied * 1e6)
 
             port, level = port_dc(vectors, at - CURRENT_WINDOW_S, at)
             if worst_dc[1] is None or abs(level) > abs(worst_dc[0]):
@@ -349,11 +392,18 @@ def powerup_figures(folder):
                                    f", {path.name}")
     if not absent_margins:
         raise MeasurementError("no checkpoint with VDD18 absent")
+    empty = [state for state, values in currents.items() if not values]
+    if empty:
+        raise MeasurementError(f"no current checkpoint in state {', '.join(empty)}")
+    every = [value for values in currents.values() for value in values]
     print(f"largest RF-port DC {worst_dc[0] * 1e3:.4g} mV on {worst_dc[1]}", file=sys.stderr)
-    return {"level_margin_v": float(min(margins)), "vdd18_absent_margin_v": float(min(absent_margins)),
-            "idd_ua": float(max(currents)),
-            "idd_least_ua": float(min(currents)),
-            "rf_port_dc_mv": abs(worst_dc[0]) * 1e3}
+    figures = {"level_margin_v": float(min(margins)), "vdd18_absent_margin_v": float(min(absent_margins)),
+               "idd_ua": float(max(every)),
+               "idd_least_ua": float(min(every)),
+               "rf_port_dc_mv": abs(worst_dc[0]) * 1e3}
+    for state, values in currents.items():
+        figures[f"idd_{state}_ua"] = float(max(values))
+    return figures
 
 
 # -----------------------------------------------------------------------------

@@ -35,6 +35,8 @@ The notes are listed in the following table.
      - Two diodes starve the supply sense at ss_cold
    * - decode-logic-rows.rst
      - Decode logic rows that could not fail
+   * - harmonic-reltol.rst
+     - Third harmonic that moves with reltol
    * - kit-dnw-diode-rs.rst
      - Deep n-well diodes stall every transient
    * - powerup-current-window.rst
