@@ -14,7 +14,7 @@ LOGIC   := logic_tb logic_flow
 export TMPDIR := /tmp
 
 .PHONY: all venv decode decode-update osdi layout layout-update test signoff check budget crossings \
-        datasheet schematic $(BENCHES) $(LOGIC) clean
+        datasheet schematic records $(BENCHES) $(LOGIC) clean
 
 all: venv decode osdi layout
 
@@ -91,6 +91,11 @@ datasheet: venv
 SCHEMATIC_OPTIONS ?=
 schematic: all
 	$(PYTHON) scripts/schematic.py $(SCHEMATIC_OPTIONS)
+
+# Core alone to 30 dBm at tt and ss_hot, and the model's compression and
+# 2 to 3 GHz records at the five corners, outside CI; doc/records
+records: all
+	$(PYTHON) scripts/records.py
 
 # One bench at one corner on one thread: make settling CORNER=ss_cold
 $(BENCHES): all

@@ -7,7 +7,9 @@ steerswitch design review record
 
 The plan was reviewed against the requirements before design work started (R1 to R9), a set of
 cases was raised on the same plan while the first circuit was built (S1 and S2), and a second
-round (R10 to R17) read the landed circuit, its waveforms and the layout plan. Each finding below
+round (R10 to R17) read the landed circuit, its waveforms and the layout plan. A third round (R18
+to R21) read the plan of the model, the logic checks and the datasheet against the core as
+drawn. Each finding below
 has a failing case, the fix taken and the test or run that covers it. Rows marked *open* name
 what is still unmet. The figures in the failing cases of R10 to R17 come from the
 review's own probe runs or from `signoff sim` runs on the schematic before each fix. The figures
@@ -178,3 +180,61 @@ results table names.
        area makes it worse (doc/notes/rx-match-trade.rst). The limit of 2.2 dB is met.
      - Row rx_insertion_loss, sparams figures rx_return_loss_db and rx_port_return_loss_db,
        `make budget`.
+   * - R18
+     - high
+     - A model whose parameters are the extracted core's Y-parameters at 2.44 GHz, with the same
+       tank and pad runs, equals the transistors by construction, so model_agreement could not
+       fail and a core fault moves both sides together. A command bench that includes
+       ip/steerswitch.spice before `$SIGNOFF_NETLIST` also simulates the schematic core, because
+       ngspice keeps the first of two subcircuit definitions.
+     - model/steerswitch.va is a lumped circuit whose elements come from device-level block runs
+       at the corner: each switch's channel from DC runs at three gate levels and one raised
+       source, velocity saturation from one at 0.3 V, each group's capacitance and loss branches
+       from AC runs in its off and on bias, the junctions from forward DC runs, the bias
+       resistors, C1, C2, Cbal, the well cards and the tank from their own runs, and the wiring
+       from the extracted capacitors summed by net pair. The model holds its controls at their
+       rails. The bench writes `$SIGNOFF_NETLIST` first in every deck, adds the parent levels
+       without their includes, and fails on any "redefinition".
+     - Row model_agreement at every corner (0.0029 dB at tt, 0.0035 dB at ss_hot), fault
+       vgtx_driver_on_vdd18 (the VGTX driver on VDD18 moves tx_il_err_db to 0.180 dB at tt and
+       0.311 dB at ss_hot), tests/test_modelfit.py.
+   * - R19
+     - medium
+     - A model whose switch states follow the pins alone has no break-before-make, so about
+       +9 dBm reaches RX 30 ns after TXEN falls at 18 dBm, and its TX-to-RX settling reads about
+       0.1 us early.
+     - The model's RX drive waits on a replica state of the M1 drive, and its TX drive on replica
+       states of the M2 and M3 drives. Each replica is fast on the edge that turns its switch on
+       and slow on the other, with its trip level and time constant from a block run of the
+       interlock on transistors.
+     - Model bench figures model_both_on_ns (0 ns at tt and ss_hot, closest gap 47 and 52 ns)
+       and model_settle_us (0.327 us at tt, 0.449 us at ss_hot, beside 0.32 and 0.45 us from the
+       settling bench).
+   * - R20
+     - medium
+     - A conductance that falls with V squared extrapolates to no compression at 30 dBm, where
+       M1's junctions are forward biased and M2's drain diode opens.
+     - Junction diodes from the p-wells to M1's drain and source and M2's drain and source, and
+       the p-well to deep n-well junctions, with saturation current and slope from forward DC
+       runs. Velocity saturation of each channel from a DC run. `make records` runs the
+       extracted core alone from 12 to 30 dBm at tt and ss_hot beside the model, and the model
+       is shown as an extrapolation above the highest power where the two agree within 0.01 dB
+       of gain drop.
+     - Model bench figures gain_drop_18dbm and gain_drop_24dbm, model and transistors (0.0045
+       and 0.0161 dB against 0.0044 and 0.0157 dB at tt), doc/records/compression.md.
+   * - R21
+     - low
+     - The logic rows as planned could not fail. Hold on a combinational path with a virtual
+       clock and equal input and output delays is a positive sum of delays, known inputs never
+       give X with cell models that lack power pins, and the stock flow synthesises again, so
+       the routed netlist was not ip/decode.spice.
+     - Every decode output must arrive within [0.05, 1.5] ns of its input (1.5 ns of the 20 ns
+       chain budget, 1.45 ns bound on the skew of each complementary pair at the level-shifter
+       inputs), so hold checks a least delay. The reset test runs the gate-level netlist
+       converted from ip/decode.spice with the kit's power-pin models, VDD18 going X, 0 and 1 with
+       the pins X until known, and stops if an output is known while unpowered. ORFS takes the
+       converted netlist with every cell and signal net kept, ports unbuffered and repairs
+       skipped, and the flow script fails on any difference from ip/decode.spice.
+     - Benches logic_tb and logic_flow, the tightened run in doc/notes/decode-logic-rows.rst
+       (setup -0.788 ns, hold -0.065 ns), faults decode_rxen_priority (logic_bench) and
+       decode_supply_name (logic_reset), tests/test_flow.py and tests/test_logic.py.

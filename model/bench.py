@@ -429,9 +429,9 @@ def supplies(vdd, vdd18):
     return [f"vdd33 vdd33 0 dc {vdd}", f"vdd18 vdd18 0 dc {vdd18}"]
 
 
-def transient_control(prefix):
+def transient_control(prefix, powers=POWERS_DBM):
     lines = []
-    for power in POWERS_DBM:
+    for power in powers:
         peak = tone.source_peak_v(power)
         lines += [f"alterparam source_peak={peak:.6g}", "reset", "tran 5p 100n 50n 10p",
                   f"wrdata {prefix}_comp_{power}.txt v(pa) v(ant)", "destroy all"]
@@ -534,16 +534,16 @@ def band_errors(model, transistors, frequency):
     return figures
 
 
-def gain_drops(folder, prefix):
+def gain_drops(folder, prefix, powers=POWERS_DBM):
     gains = {}
-    for power in POWERS_DBM:
+    for power in powers:
         data = read_columns(Path(folder) / f"{prefix}_comp_{power}.txt", 4)
         time = data[:, 0]
         start = time[-1] - WINDOW_CYCLES / FREQ
         source = tone.amplitude(time, data[:, 1], FREQ, start, WINDOW_CYCLES)
         load = tone.amplitude(time, data[:, 3], FREQ, start, WINDOW_CYCLES)
         gains[power] = float(tone.load_dbm(load) - tone.available_dbm(source))
-    return {power: gains[POWERS_DBM[0]] - gains[power] for power in POWERS_DBM[1:]}, gains
+    return {power: gains[powers[0]] - gains[power] for power in powers[1:]}, gains
 
 
 def model_time_figures(folder):
@@ -575,6 +575,46 @@ def model_time_figures(folder):
     figures["model_both_on_ns"] = max(overlaps)
     figures["model_closest_gap_ns"] = min(gaps)
     return figures
+
+
+# -----------------------------------------------------------------------------
+# Long records of the model, outside CI
+# -----------------------------------------------------------------------------
+RECORD_POWERS_DBM = tuple(range(12, 31))
+RECORD_BAND = "lin 101 2G 3G"
+
+
+def records(runner, values, vdd, vdd18):
+    card = model_card(values)
+    instance = ["nmodel ant tx rx txen rxen vdd33 vdd18 0 steerswitch_model"]
+    runner.run("record_tran", "Verilog-A model, TX-mode compression to 30 dBm",
+               card + instance + supplies(vdd, vdd18) + tx_mode_tone(vdd18)
+               + [".options reltol=1e-4", ".save v(pa) v(ant)"],
+               transient_control("record", RECORD_POWERS_DBM))
+    pins = [f"vtxen txen 0 dc {vdd18}", "vrxen rxen 0 dc 0"]
+    control = [line.replace(BAND, RECORD_BAND) for line in sp_control("record", vdd18)]
+    runner.run("record_sp", "Verilog-A model, S-parameters from 2 to 3 GHz",
+               card + instance + supplies(vdd, vdd18) + pins + ports(), control)
+
+    drops, gains = gain_drops(runner.folder, "record", RECORD_POWERS_DBM)
+    lines = ["input_dbm,gain_db,gain_drop_db"]
+    lines += [f"{power},{gains[power]:.6f},{gains[RECORD_POWERS_DBM[0]] - gains[power]:.6f}"
+              for power in RECORD_POWERS_DBM]
+    (runner.folder / "record_compression.csv").write_text("\n".join(lines) + "\n")
+
+    found = {mode: from_wrdata(runner.folder / f"record_sp_{mode}.txt", PORTS) for mode in ("tx", "rx")}
+    columns = {"tx_il_db": ("tx", "ANT", "TX"), "tx_iso_db": ("tx", "RX", "TX"),
+               "rx_il_db": ("rx", "RX", "ANT"), "rx_iso_db": ("rx", "RX", "TX")}
+    for mode in ("tx", "rx"):
+        for port in PORTS:
+            columns[f"{mode}_mode_{port.lower()}_return_loss_db"] = (mode, port, port)
+    table = {name: -sparams.transmission_db(found[mode], to, source)
+             for name, (mode, to, source) in columns.items()}
+    lines = ["frequency_hz," + ",".join(columns)]
+    for index, frequency in enumerate(found["tx"].frequency.f):
+        lines.append(f"{frequency:.6g}," + ",".join(f"{table[name][index]:.5f}" for name in columns))
+    (runner.folder / "record_sparams.csv").write_text("\n".join(lines) + "\n")
+    return {f"gain_drop_{power}dbm_db": drops[power] for power in (24, 26, 28, 30)}
 
 
 # -----------------------------------------------------------------------------
@@ -617,13 +657,19 @@ def parameters(runner, cells, vdd, vdd18):
 
 def main():
     parser = argparse.ArgumentParser(description="Verilog-A model against the transistors")
-    parser.parse_args()
+    parser.add_argument("--records", action="store_true",
+                        help="write the model's long records in place of the comparison")
+    args = parser.parse_args()
     try:
         folder, header, cells, vdd, vdd18 = environment()
         runner = Runner(folder, header, cells)
         values, record = parameters(runner, cells, vdd, vdd18)
         (folder / "model_parameters.txt").write_text(
             "".join(f"{name} = {values[name]:.9g}\n" for name in sorted(values)))
+        if args.records:
+            for name, value in records(runner, values, vdd, vdd18).items():
+                print(f"{name} = {value:.6g}")
+            return 0
 
         transistor_runs(runner, cells, vdd, vdd18)
         model_runs(runner, values, vdd, vdd18)

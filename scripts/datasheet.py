@@ -202,7 +202,7 @@ def read_model_record(path, corners):
     if not path.is_file():
         raise RunError(f"{path}: model record is missing")
     with path.open(newline="") as file:
-        lines = list(csv.reader(file))
+        lines = list(csv.reader(line for line in file if not line.startswith("#")))
     if not lines or [field.strip() for field in lines[0]] != MODEL_HEADER:
         raise RunError(f"{path}: header is not {','.join(MODEL_HEADER)}")
     points = {}
@@ -593,7 +593,8 @@ def draw_gain(run, corners, out, model=None, fit_top_dbm=None):
             if extrapolated is not None:
                 axis.plot(*extrapolated, ":", color=_colour(corner), label=f"{corner}, model, extrapolated")
         axis.axvline(fit_top_dbm, color="gray", linewidth=0.8)
-        title += (f",\nmodel fitted up to {fit_top_dbm:g} dBm (dashed) and extrapolated beyond (dotted), "
+        title += (f",\nmodel checked against the core up to {fit_top_dbm:g} dBm (dashed), "
+                  f"extrapolated beyond (dotted), "
                   f"{', '.join(model)}")
     axis.set_xlabel("available input power at TX (dBm)")
     axis.set_ylabel("gain, TX to ANT (dB)")
@@ -659,7 +660,8 @@ def main(argv=None):
     parser.add_argument("--pictures", type=Path, default=PICTURES, help=f"folder for the PNGs (default {PICTURES})")
     parser.add_argument("--table", type=Path, default=TABLE, help=f"Markdown table (default {TABLE})")
     parser.add_argument("--model-record", type=Path, help="CSV of corner,input_dbm,gain_db from the model")
-    parser.add_argument("--model-fit-top-dbm", type=float, help="highest input power the model was fitted to")
+    parser.add_argument("--model-fit-top-dbm", type=float,
+                        help="highest input power at which the model was checked against the core")
     parser.add_argument("--partial", action="store_true",
                         help="accept a run that lacks rows or corners, and list them in the table")
     arguments = parser.parse_args(argv)

@@ -39,11 +39,13 @@ def _load(path, seen):
 
 
 def plan(config):
-    """Corners, the benches that carry a row, and the rows whose bench is not built."""
+    """Corners, the benches with corners that carry a row, and the rows whose bench is not built."""
     merged = _load(ROOT / config, set())
     built = [bench["name"] for bench in merged["bench"]]
     carried = {row["figure"].split(".", 1)[0] for row in merged["spec"]}
-    benches = [name for name in built if name in carried]
+    # The logic benches have no corner and no core, so they have no schematic column.
+    benches = [bench["name"] for bench in merged["bench"]
+               if bench["name"] in carried and "no_corners" not in bench]
     unbuilt = sorted(row["name"] for row in merged["spec"] if row["figure"].split(".", 1)[0] not in built)
     return [corner["name"] for corner in merged["corner"]], benches, unbuilt
 
@@ -51,7 +53,7 @@ def plan(config):
 def figures_of(folder):
     """name = value lines of the deck and its post, in the order printed, and the lines that hold no number."""
     values, garbled = {}, []
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue

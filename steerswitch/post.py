@@ -151,6 +151,27 @@ def compression_figures(folder):
     return figures
 
 
+# Core alone to 30 dBm, a record outside CI
+CORE_SWEEP_DBM = (12, 14, 16, 18, 20, 22, 24, 26, 28, 30)
+
+
+def core_compression_figures(folder):
+    deck = read_deck(folder)
+    gains, drifts = [], []
+    for power in CORE_SWEEP_DBM:
+        vectors = load_vectors(folder, deck, f"core_{power}.txt")
+        start, earlier = _windows(vectors)
+        gains.append(through_gain_db(vectors, start))
+        drifts.append(abs(gains[-1] - through_gain_db(vectors, earlier)))
+    figures = {f"gain_drop_{power}dbm_db": gains[0] - gain for power, gain in zip(CORE_SWEEP_DBM, gains)}
+    point, is_bound, _ = compression.p1db(CORE_SWEEP_DBM, [p + g for p, g in zip(CORE_SWEEP_DBM, gains)])
+    figures["p1db_dbm"] = point
+    figures["p1db_is_lower_bound"] = 1.0 if is_bound else 0.0
+    figures["gain_12dbm_db"] = gains[0]
+    figures["window_drift_db"] = float(max(drifts))
+    return figures
+
+
 # -----------------------------------------------------------------------------
 # Settling
 # -----------------------------------------------------------------------------
@@ -410,6 +431,7 @@ def powerup_figures(folder):
 # Entry point
 # -----------------------------------------------------------------------------
 BENCHES = {"sparams": sparams_figures, "compression": compression_figures,
+           "core_compression": core_compression_figures,
            "settling": settling_figures, "turnaround": turnaround_figures,
            "interlock_wait": interlock_wait_figures,
            "function": function_figures,

@@ -9,9 +9,11 @@ from scripts import schematic
 def test_benches_that_carry_a_row():
     corners, benches, unbuilt = schematic.plan(Path("signoff/steerswitch.toml"))
     assert corners == ["tt", "ss_hot", "ss_cold", "fs_cold", "ff_hot"]
-    assert benches == ["sparams", "compression", "settling", "turnaround", "function", "powerup", "junction"]
+    assert benches == ["sparams", "compression", "settling", "turnaround", "function", "powerup", "model",
+                       "junction"]
     assert "interlock_wait" not in benches and "devtable" not in benches
-    assert "model_agreement" in unbuilt and "logic_bench" in unbuilt and "tx_insertion_loss" not in unbuilt
+    assert "logic_tb" not in benches and "logic_flow" not in benches
+    assert unbuilt == []
 
 
 def test_figures_of_a_run_folder(tmp_path):

@@ -39,6 +39,14 @@ The notes are listed in the following table.
      - Third harmonic that moves with reltol
    * - kit-dnw-diode-rs.rst
      - Deep n-well diodes stall every transient
+   * - model-capacitance-blend.rst
+     - Model capacitance blend rectifying the gate ripple
+   * - model-channel-form.rst
+     - Model channel without compression
+   * - model-openvaf-function.rst
+     - Model channel linearised wrongly by a shared function
+   * - model-replica-capacitance.rst
+     - Model replica states oscillating after RX to TX
    * - powerup-current-window.rst
      - Static current read from charging and integration ringing
    * - rx-bias-time-constant.rst
