@@ -2,6 +2,7 @@
 # =============================================================================
 # draw_core.py    sw_core layout, strap table and well figures
 # =============================================================================
+import datetime
 import os
 import re
 import sys
@@ -571,7 +572,8 @@ def main():
     check_bodies()
     library = gdstk.Library("sw_core", unit=1e-6, precision=1e-9)
     library.add(cell)
-    library.write_gds(os.path.join(out, "sw_core.gds"))
+    # The Unix epoch as timestamp keeps the GDS the same from one build to the next.
+    library.write_gds(os.path.join(out, "sw_core.gds"), timestamp=datetime.datetime(1970, 1, 1))
     width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
     report = [f"cell {width:.2f} x {height:.2f} um, {width * height:.0f} um2", ""]
     report += strap_table() + [""] + well_figures()

@@ -251,3 +251,33 @@ def test_level_text_leaves_out_listed_cells(tmp_path):
     (tmp_path / "broken.spice").write_text(".include missing.spice\n")
     with pytest.raises(MeasurementError):
         bench.level_text(tmp_path / "broken.spice", {"leaf"})
+
+
+# -----------------------------------------------------------------------------
+# Bench runner
+# -----------------------------------------------------------------------------
+def test_runner_fails_on_a_redefined_subcircuit(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import bench
+
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    cells.write_text(".subckt load a b\nr1 a b 1k\n.ends load\n")
+    runner = bench.Runner(tmp_path, header, cells)
+    body = ["x1 1 0 load", "v1 1 0 1"]
+    runner.run("plain", "one definition", body, ["op"])
+    with pytest.raises(MeasurementError, match="redefinition"):
+        runner.run("twice", "two definitions", [".subckt load a b", "r1 a b 2k", ".ends load"] + body,
+                   ["op"])
+
+
+def test_bench_refuses_a_missing_environment(monkeypatch, capsys):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import bench
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDD18"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(sys, "argv", ["bench.py"])
+    assert bench.main() == 1
+    assert "not set" in capsys.readouterr().err
