@@ -73,7 +73,7 @@ def main():
     parser = argparse.ArgumentParser(description="long records of the core and the model")
     parser.add_argument("--no-run", action="store_true", help="read the runs already in build/records")
     args = parser.parse_args()
-    tree = revision()
+    tree = revision() if not args.no_run else "not known (read from build/records without running)"
     if not args.no_run:
         simulate("core_compression", CORE_CORNERS, 2)
         simulate("model_records", MODEL_CORNERS, 2)
