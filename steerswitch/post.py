@@ -89,6 +89,12 @@ def _harmonics(vectors, power, start):
     return figures
 
 
+def _port_dc(vectors, power, start, stop):
+    """Mean voltage at ANT and TX over the window, in mV: the DC that the swing itself makes."""
+    return {f"{port}_dc_{power}dbm_mv": tone.window_mean(*vectors[f"v({port})"], start, stop) * 1e3
+            for port in ("ant", "tx")}
+
+
 def _windows(vectors):
     """Start of the last window and of the one before it."""
     stop = vectors["v(pa)"][0][-1]
@@ -141,6 +147,7 @@ def compression_figures(folder):
             figures.update(_supply_and_wells(vectors, power, start, stop))
         if power == HARMONIC_DBM:
             figures.update(_harmonics(vectors, power, start))
+            figures.update(_port_dc(vectors, power, start, stop))
 
     point, is_bound, drop = compression.p1db(input_dbm, output_dbm)
     figures["p1db_dbm"] = point

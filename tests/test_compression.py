@@ -132,3 +132,16 @@ def test_through_gain_of_a_matched_6_db_pad():
     assert post.through_gain_db(vectors, start) == pytest.approx(-6.0206, abs=0.005)
     swapped = {"v(pa)": vectors["v(ant)"], "v(ant)": vectors["v(pa)"]}
     assert post.through_gain_db(swapped, start) == pytest.approx(18.0618, abs=0.005)
+
+
+def test_port_dc_of_a_swing_with_offsets():
+    time = bench_time(20e-9)
+    stop = time[-1]
+    start = stop - 20 / CARRIER
+    phase = 2 * np.pi * CARRIER * time
+    vectors = {"v(ant)": (time, 2.3 * np.sin(phase) + 1.2e-3), "v(tx)": (time, 2.5 * np.sin(phase) - 0.8e-3)}
+    figures = post._port_dc(vectors, 18, start, stop)
+    assert figures["ant_dc_18dbm_mv"] == pytest.approx(1.2, abs=0.05)
+    assert figures["tx_dc_18dbm_mv"] == pytest.approx(-0.8, abs=0.05)
+    with pytest.raises(MeasurementError):
+        post._port_dc(vectors, 18, start - 1e-6, stop)
