@@ -439,22 +439,26 @@ def transient_control(prefix, powers=POWERS_DBM):
 
 
 def tx_mode_tone(vdd18):
-    return [f"vtxen txen 0 dc {vdd18}", "vrxen rxen 0 dc 0",
-            ".param source_peak=1", f"vpa pa 0 dc 0 sin(0 {{source_peak}} {FREQ:g})", "rpa pa tx 50", "rant ant 0 50", "rrx rx 0 50"]
+    return [f"vtxen txen 0 dc {vdd18}", "vrxen rxen 0 dc 0", ".param source_peak=1",
+            f"vpa pa 0 dc 0 sin(0 {{source_peak}} {FREQ:g})", "rpa pa tx 50", "rant ant 0 50", "rrx rx 0 50"]
+
+
+def comparison_runs(runner, prefix, what, dut, vdd, vdd18, options):
+    """S-parameters in both modes and the TX-mode compression points of one side."""
+    pins = [f"vtxen txen 0 dc {vdd18}", "vrxen rxen 0 dc 0"]
+    runner.run(f"{prefix}_sp", f"{what}, S-parameters", dut + supplies(vdd, vdd18) + pins + ports(),
+               sp_control(prefix, vdd18))
+    runner.run(f"{prefix}_tran", f"{what}, TX-mode compression",
+               dut + supplies(vdd, vdd18) + tx_mode_tone(vdd18) + options + [".save v(pa) v(ant)"],
+               transient_control(prefix))
 
 
 def transistor_runs(runner, cells, vdd, vdd18):
-    listed = subckt_names(cells)
-    top = level_text(TOP, listed)
-    dut = ["xdut ant tx rx txen rxen vdd33 vdd18 0 steerswitch"]
-    pins = [f"vtxen txen 0 dc {vdd18}", "vrxen rxen 0 dc 0"]
-    runner.run("ip_sp", "whole IP on transistors, S-parameters", top + dut + supplies(vdd, vdd18)
-               + pins + ports(), sp_control("ip", vdd18))
+    top = level_text(TOP, subckt_names(cells))
+    dut = top + ["xdut ant tx rx txen rxen vdd33 vdd18 0 steerswitch"]
     # KLU and reltol 1e-4 as in the compression bench
-    runner.run("ip_tran", "whole IP on transistors, TX-mode compression",
-               top + dut + supplies(vdd, vdd18) + tx_mode_tone(vdd18)
-               + [".option klu", ".options reltol=1e-4", ".save v(pa) v(ant)"],
-               transient_control("ip"))
+    comparison_runs(runner, "ip", "whole IP on transistors", dut, vdd, vdd18,
+                    [".option klu", ".options reltol=1e-4"])
 
 
 def model_card(values):
@@ -467,12 +471,7 @@ def model_card(values):
 def model_runs(runner, values, vdd, vdd18):
     card = model_card(values)
     instance = ["nmodel ant tx rx txen rxen vdd33 vdd18 0 steerswitch_model"]
-    pins = [f"vtxen txen 0 dc {vdd18}", "vrxen rxen 0 dc 0"]
-    runner.run("model_sp", "Verilog-A model, S-parameters", card + instance + supplies(vdd, vdd18)
-               + pins + ports(), sp_control("model", vdd18))
-    runner.run("model_tran", "Verilog-A model, TX-mode compression",
-               card + instance + supplies(vdd, vdd18) + tx_mode_tone(vdd18)
-               + [".options reltol=1e-4", ".save v(pa) v(ant)"], transient_control("model"))
+    comparison_runs(runner, "model", "Verilog-A model", card + instance, vdd, vdd18, [".options reltol=1e-4"])
 
     # settling and short pulses, pins with 1 ns edges
     body = card + instance + supplies(vdd, vdd18) + [

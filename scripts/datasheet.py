@@ -79,7 +79,24 @@ FIGURES = [
     ("powerup", "idd_tx_ua", "Static current, both supplies, TX mode", "uA"),
     ("powerup", "idd_vdd18_absent_ua", "Static current, VDD33 up and VDD18 absent", "uA"),
     ("powerup", "idd_least_ua", "Smallest static current reading, whose sign shows the reading's floor", "uA"),
+    ("compression", "ant_dc_18dbm_mv", "DC at ANT with 18 dBm at TX, TX mode", "mV"),
+    ("compression", "tx_dc_18dbm_mv", "DC at TX with 18 dBm at TX, TX mode", "mV"),
+    ("compression", "gate_stress_21dbm_v", "Peak gate-source or gate-drain voltage at 21 dBm", "V"),
+    ("turnaround", "pa_rx_final_dbm", "Power at RX in RX mode with 18 dBm still at TX", "dBm"),
+    ("model", "rx_il_err_db", "Model against transistors, RX-mode insertion loss over the band", "dB"),
+    ("model", "tx_iso_err_db", "Model against transistors, TX-mode isolation over the band", "dB"),
+    ("model", "rx_iso_err_db", "Model against transistors, RX-mode isolation over the band", "dB"),
+    ("model", "gain_drop_18dbm_model_db", "Model, TX-mode gain drop at 18 dBm against 12 dBm", "dB"),
+    ("model", "gain_drop_24dbm_model_db", "Model, TX-mode gain drop at 24 dBm against 12 dBm", "dB"),
+    ("model", "model_settle_us", "Model, settling to 0.1 dB, worst mode change", "us"),
+    ("model", "model_both_on_ns", "Model, time both series switches conduct on short pin pulses", "ns"),
 ]
+
+# Model figures; the other figures of the model bench are the transistors'
+MODEL_SOURCES = {(bench, figure): "model" for bench, figure, _, _ in FIGURES
+                 if bench == "model" and ("_model_" in figure or figure.startswith("model_"))}
+MODEL_SOURCES.update({(bench, figure): "model against extracted" for bench, figure, _, _ in FIGURES
+                      if bench == "model" and figure.endswith("_err_db")})
 
 
 # -----------------------------------------------------------------------------
@@ -168,7 +185,7 @@ def run_folder(run, bench, where):
 def printed_figures(folder, names):
     """{name: value} that the deck and its post printed in a run folder; each of `names` must be found."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = Path(folder) / log
         if not path.is_file():
             continue
@@ -281,7 +298,14 @@ def _limit(row):
     return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
+# Benches whose figures are not those of one switch-core netlist
+FIXED_SOURCES = {"model": "model against extracted", "logic_tb": "RTL and gate level",
+                 "logic_flow": "routed decode"}
+
+
 def _sources(run, bench, wheres):
+    if bench in FIXED_SOURCES:
+        return FIXED_SOURCES[bench]
     return ", ".join(sorted({netlist_of(run_folder(run, bench, where)) for where in wheres}))
 
 
@@ -361,7 +385,8 @@ def figure_entries(run, corners, partial=False, figures=FIGURES):
                     raise
                 missing.append(corner)
                 continue
-            readings[corner] = (printed_figures(folder, [figure])[figure], netlist_of(folder))
+            source = MODEL_SOURCES.get((bench, figure)) or netlist_of(folder)
+            readings[corner] = (printed_figures(folder, [figure])[figure], source)
         if not readings:
             gaps.append(f"{bench}.{figure} at every corner")
             continue
