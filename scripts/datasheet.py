@@ -66,6 +66,10 @@ FIGURES = [
      f"{mode.upper()}-mode return loss at {port}, worst over the band", "dB")
     for mode in MODES for port in PORTS
 ] + [
+    ("sparams", "rx_mode_rx_resistance_ohm", "Resistance at RX seen by the LNA, RX mode, 2.44 GHz", "ohm"),
+    ("sparams", "rx_mode_rx_reactance_ohm", "Reactance at RX seen by the LNA, RX mode, 2.44 GHz", "ohm"),
+    ("sparams", "tx_mode_rx_resistance_ohm", "Resistance at RX seen by the LNA, TX mode, 2.44 GHz", "ohm"),
+    ("sparams", "tx_mode_rx_reactance_ohm", "Reactance at RX seen by the LNA, TX mode, 2.44 GHz", "ohm"),
     ("compression", "gain_drop_24dbm_db", "TX-mode gain drop at 24 dBm against 12 dBm", "dB"),
     ("compression", "h2_18dbm_dbc", "Second harmonic at ANT, 18 dBm at TX", "dBc"),
     ("compression", "h3_18dbm_dbc", "Third harmonic at ANT, 18 dBm at TX", "dBc"),

@@ -24,6 +24,14 @@ def _at_centre(network, values):
     return float(values[index])
 
 
+def _at_centre_complex(network, values):
+    frequency = network.frequency.f
+    index = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    if abs(frequency[index] - CENTRE_HZ) > 1e6:
+        raise MeasurementError("no frequency point within 1 MHz of 2.44 GHz")
+    return complex(values[index])
+
+
 def _in_band(network, values):
     frequency = network.frequency.f
     inside = (frequency >= BAND_HZ[0] - 1) & (frequency <= BAND_HZ[1] + 1)
@@ -73,4 +81,17 @@ def figures(tx_mode, rx_mode):
     for mode, network in (("tx", tx_mode), ("rx", rx_mode)):
         for port in PORTS:
             values[f"{mode}_mode_{port.lower()}_return_loss_band_worst_db"] = return_loss_band_worst(network, port)
+        # what the LNA sees at RX
+        impedance = port_impedance(network, "RX")
+        values[f"{mode}_mode_rx_resistance_ohm"] = impedance.real
+        values[f"{mode}_mode_rx_reactance_ohm"] = impedance.imag
     return values
+
+
+def port_impedance(network, port, z0=50.0):
+    """Impedance looking into `port` at 2.44 GHz with the other ports in z0."""
+    index = PORTS.index(port)
+    reflection = _at_centre_complex(network, network.s[:, index, index])
+    if reflection == 1:
+        raise MeasurementError(f"{port} is an open circuit")
+    return complex(z0 * (1 + reflection) / (1 - reflection))

@@ -151,3 +151,15 @@ def test_return_loss_needs_the_whole_band(tmp_path):
     narrow.port_names = ["ANT", "TX", "RX"]
     with pytest.raises(MeasurementError, match="span"):
         sparams.return_loss_band_worst(round_trip(tmp_path, narrow, "tx"), "ANT")
+
+
+def test_rx_port_impedance_in_each_mode(tmp_path):
+    # 34.5 - j30 ohm in RX mode and 9 ohm in TX mode, where the shunt grounds RX
+    rx_z, tx_z = 34.5 - 30j, 9.0 - 0.8j
+    tx = reflecting(TX_MODE, {**TX_MODE_REFLECTION, "RX": (tx_z - 50) / (tx_z + 50)})
+    rx = reflecting(RX_MODE, {**RX_MODE_REFLECTION, "RX": (rx_z - 50) / (rx_z + 50)})
+    figures = sparams.figures(round_trip(tmp_path, tx, "tx"), round_trip(tmp_path, rx, "rx"))
+    assert figures["rx_mode_rx_resistance_ohm"] == pytest.approx(34.5, abs=0.01)
+    assert figures["rx_mode_rx_reactance_ohm"] == pytest.approx(-30.0, abs=0.01)
+    assert figures["tx_mode_rx_resistance_ohm"] == pytest.approx(9.0, abs=0.01)
+    assert figures["tx_mode_rx_reactance_ohm"] == pytest.approx(-0.8, abs=0.01)
