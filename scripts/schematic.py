@@ -17,7 +17,7 @@ CONFIG = Path("signoff/steerswitch.toml")
 OUT = Path("build/schematic")
 TYPICAL = "tt"
 
-# Two simulations at once, each on one thread
+# Simulations at once by default, each on one thread
 WORKERS = 2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -97,6 +97,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--bench", action="append", help="only these benches (repeat or use commas)")
     parser.add_argument("--corner", help="only these corners, with commas between them")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"simulations at once (default {WORKERS})")
     arguments = parser.parse_args(argv)
 
     corners, benches, unbuilt = plan(arguments.config)
@@ -120,7 +121,7 @@ def main(argv=None):
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for bench in benches for corner in corners]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         finished = list(pool.map(lambda job: simulate(arguments.config, *job, arguments.out), jobs))
 
     failed = False
