@@ -27,9 +27,9 @@
 // in its drain-source voltage near zero and saturates beyond the overdrive. The
 // body term steepens both charges, so 1 + kb divides it out of the conductance
 // at zero drain-source voltage. Velocity saturation divides the whole by
-// 1 + |Vds| / vc. The charges are module variables of each
-// device, because the OpenVAF-reloaded on this machine linearised a shared analog function with local
-// variables wrongly once it was called for three devices.
+// 1 + |Vds| / vc. The charges are module variables of each device, because the
+// OpenVAF-reloaded on this machine linearised a shared analog function with
+// local variables wrongly once it was called for three devices.
 `define CHANNEL(xa, xb, k, theta, kb, vds, vc) \
     (0.5 * (k) * ((xb) * (xb) - (xa) * (xa)) / ((1 + (kb)) * (1 + 0.5 * (theta) * ((xa) + (xb)))) \
      / (1 + (sqrt((vds) * (vds) + 1e-6) - 1e-3) / (vc)))
