@@ -328,7 +328,9 @@ def block_runs(runner, cells, vdd):
     values["vsmooth"] = SMOOTH_V
     values["ld"], values["rtank"] = modelfit.tank(blocks.y_matrix(("tank",), ("A", "B"), ac), OMEGA)
 
+    # A schematic core has no extracted wiring, so every wiring term starts at zero.
     known = set(modelfit.model_parameters(MODEL_SOURCE))
+    values.update({name: 0.0 for name in known if name.startswith("cw_")})
     values.update(modelfit.wiring(capacitors, NET_NAMES, GROUNDS, known))
     return values, record
 

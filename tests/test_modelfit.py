@@ -281,3 +281,10 @@ def test_bench_refuses_a_missing_environment(monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["bench.py"])
     assert bench.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_netlist_flattens_a_schematic_core():
+    devices, capacitors = netlist.read_subckt(CASES / "core.spice", "schematic_core")
+    assert [(name, nets) for name, nets, *_ in devices] == [
+        ("xtx.X0", ["TX", "g1", "ANT", "PW1"]), ("xtwo.X0", ["ANT", "g1", "TX", "PW1"])]
+    assert [(a, b) for a, b, _ in capacitors] == [("TX", "xtx.inner"), ("ANT", "xtwo.inner")]

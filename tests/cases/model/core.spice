@@ -13,3 +13,11 @@ X2 ANT d2 sky130_fd_pr__cap_mim_m3_1 l=28.5 w=28.5
 .subckt other A B
 R1 A B 1k
 .ends other
+.subckt leaf_switch D G S B
+X0 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4
+Cw0 D inner 1f
+.ends leaf_switch
+.subckt schematic_core ANT TX g1 PW1
+xtx TX g1 ANT PW1 leaf_switch
+xtwo ANT g1 TX PW1 leaf_switch
+.ends schematic_core
