@@ -36,39 +36,44 @@ scripts/draw_core.py (`make layout-update`).
 
 ## 2. Results
 
-The table below gives every row of the specification at tt and at the worst corner. The
-extracted figures come from `signoff run signoff/steerswitch.toml` (`make signoff`) at this
-revision, at the five corners tt, ss_hot, ss_cold, fs_cold and ff_hot. Every bench simulates
-the switch core extracted from its layout by Magic (capacitance only) with the lumped tank, and
-the control chain as its schematic. The schematic figures are the sign-off run of the revision
-before the core was drawn (commit 9d31550), with the schematic core and estimated wire loads,
-18 groups of M3 and the earlier replicas, so they also differ by the design changes since.
+The table below gives every row of the specification at tt and at the worst corner, on the
+schematic core and on the extracted core of the same revision, so the two columns differ by the
+layout alone. The extracted figures come from `signoff run signoff/steerswitch.toml`, run by
+`.ci/run` on a clean clone of revision SIGNOFF_REVISION at the five corners tt, ss_hot, ss_cold,
+fs_cold and ff_hot. Every bench there simulates the switch core extracted from its layout by
+Magic (capacitance only) with the lumped tank and the control chain as its schematic. The
+schematic figures come from `make schematic` at revision 0f6b669, whose circuits, benches and
+model are those of SIGNOFF_REVISION. The datasheet, doc/datasheet.md, gives minimum, typical and
+maximum of these and of the other figures a user needs.
 
 | row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst (corner) |
 |---|---|---|---|---|---|
-| TX-mode insertion loss, 2.44 GHz | ≤ 1.8 dB | 0.41 dB | 0.50 dB | 0.60 dB | 0.69 dB (ss_hot) |
-| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.99 dB | 1.15 dB | 1.25 dB | 1.36 dB (ss_hot) |
-| TX-to-RX isolation, TX mode | ≥ 25 dB | 43.4 dB | 40.8 dB | 33.6 dB | 31.2 dB (ss_hot) |
-| TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 43.4 dB | 40.8 dB | 33.6 dB | 31.2 dB (ss_hot) |
-| TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 35.4 dB | 32.5 dB | 32.1 dB | 32.1 dB (tt) |
+| TX-mode insertion loss, 2.44 GHz | ≤ 1.8 dB | 0.37 dB | 0.45 dB | 0.60 dB | 0.69 dB (ss_hot) |
+| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.72 dB | 0.81 dB | 1.25 dB | 1.36 dB (ss_hot) |
+| TX-to-RX isolation, TX mode | ≥ 25 dB | 35.8 dB | 33.3 dB | 33.6 dB | 31.2 dB (ss_hot) |
+| TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 35.8 dB | 33.3 dB | 33.6 dB | 31.2 dB (ss_hot) |
+| TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 24.3 dB | 24.3 dB | 32.1 dB | 32.1 dB (tt) |
 | TX-mode input P1dB | ≥ 21 dBm, stretch ≥ 24 | ≥ 24 dBm | ≥ 24 dBm | ≥ 24 dBm | ≥ 24 dBm (every corner) |
-| settling to 0.1 dB | ≤ 1 µs | 0.34 µs | 0.46 µs | 0.32 µs | 0.45 µs (ss_hot) |
-| static current, both supplies, tt | ≤ 1 µA | 0.0025 µA | | 0.0036 µA | |
-| function over the pin sequence, tt | ≥ 0 dB | 2.02 dB | | 1.73 dB | |
-| function over the pin sequence | ≥ 0 dB | 2.02 dB | 1.86 dB | 1.73 dB | 1.59 dB (ss_hot) |
+| settling to 0.1 dB | ≤ 1 µs | 0.31 µs | 0.44 µs | 0.32 µs | 0.45 µs (ss_hot) |
+| static current, both supplies, tt | ≤ 1 µA | 0.0043 µA | | 0.0036 µA | |
+| function over the pin sequence, tt | ≥ 0 dB | 2.27 dB | | 1.73 dB | |
+| function over the pin sequence | ≥ 0 dB | 2.27 dB | 2.16 dB | 1.73 dB | 1.59 dB (ss_hot) |
 | controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V | 0.33 V | 0.30 V (ss_hot) |
-| as above, 10 mismatch samples at tt | ≥ 0 V | 0.329 V | | 0.330 V | |
-| Verilog-A model against transistors | ≤ 0.3 dB | not built | | not built | |
-| logic bench, reset test, routed flow, slack | 0 failures, slack ≥ 0 | | | 0 failures, 0 unknown outputs, 0 violations | setup 0.51 ns (ss_n40C_1v60), hold 0.035 ns (ff_n40C_1v95) |
-
-The logic row's figures come from `signoff sim signoff/steerswitch.toml logic_tb logic_flow` at
-this revision, not from a whole sign-off run. They are the decode testbench on the RTL and on
-the gate-level netlist of ip/decode.spice, and the routed decode timed at the kit's slow and fast
-Liberty corners with a 5 % derate (doc/notes/decode-logic-rows.rst).
+| as above, 10 mismatch samples at tt | ≥ 0 V | 0.330 V | | 0.330 V | |
+| Verilog-A model against transistors, TX-mode loss over the band | ≤ 0.3 dB | 0.0024 dB | 0.0039 dB | 0.0029 dB | 0.0041 dB (ss_cold) |
+| decode testbench, failures and unknown outputs | 0 | | | 0 and 0 | |
+| routed decode, violations, setup and hold slack | 0, ≥ 0 ns | | | 0, 0.51 ns, 0.035 ns | |
 
 P1dB is a stated lower bound. The sweep ends at 24 dBm, where the gain has dropped by at most
-0.033 dB on the extracted core (ss_hot). The project adds rows of its own, all met on the
-extracted core at every corner, with the worst figure given in the table below.
+0.033 dB on the extracted core (ss_hot). The extracted core alone drops 0.20 dB at 30 dBm (tt,
+doc/records/compression.md), so P1dB lies above 30 dBm. The tank is tuned for the extracted core,
+whose TX and ANT strips add 65 fF across M1, so on the schematic core it is detuned and RX-mode
+isolation reads 24.3 dB. The logic rows have no schematic column, because they simulate the RTL,
+the gate-level netlist and the routed decode, and their slacks are the worst of the slow and fast
+Liberty with a 5 % derate.
+
+The project adds rows of its own, all met on the extracted core at every corner, with the worst
+figure given in the table below.
 
 | project row | limit | extracted, worst (corner) |
 |---|---|---|
@@ -87,6 +92,11 @@ passes its own configuration, signoff/sw_core.toml, with SIGNOFF PASS: KLayout a
 netgen LVS, and the TX-mode loss of the extracted core alone (0.47 dB at tt, 0.56 dB at ss_hot,
 against 1.8 dB). The crossings of the specification's ranges are in doc/crossings.rst.
 
+The model's parameters come from block runs of the extracted core's devices, well cards, tank and
+control chain at each corner, never from the whole IP (section 10 of the datasheet). Its gain drop
+agrees with the extracted core alone within 0.01 dB up to 28 dBm at tt and ss_hot, so its records
+above 28 dBm are extrapolations.
+
 The plan's targets of 1.20 dB RX loss and 32 dB TX isolation are not met on the extracted core
 (1.36 dB and 31.2 dB at ss_hot). The RX loss is mostly mismatch from the series blocking
 capacitors and the shunt wiring at the drain, source and RX nodes, and no size trade reaches the
@@ -101,17 +111,25 @@ make
 make check
 ```
 
-`make` creates the Python environment in .venv, synthesises the decode logic to kit cells and
-draws the core into build/layout. `make check` runs pytest and `signoff run` on each
-configuration, signoff/sw_core.toml (the drawn core: DRC, LVS, extraction and its own row) and
-signoff/steerswitch.toml (the whole IP, every row of the specification). The whole sign-off
-took 11 minutes on 8 cores (78 CPU minutes). One bench at one corner runs on one thread with
-`make BENCH CORNER=corner`, for example `make settling CORNER=ss_cold`. Three targets run
-outside CI: `make budget` prints the loss, isolation, time-constant and interlock-wait budget of
-model/budget.py at every corner and checks it against the sparams bench, `make crossings` runs
-the crossing corners of doc/crossings.rst, and `make layout-update` renews the layout picture.
-`make logic_tb` runs the decode testbench in Icarus, and `make logic_flow` the ORFS flow of
-decode on two cores.
+`make` creates the Python environment in .venv, synthesises the decode logic to kit cells,
+compiles the Verilog-A model with OpenVAF into build/model and draws the core into build/layout.
+`make check` runs pytest and `signoff run` on each configuration, signoff/sw_core.toml (the drawn
+core: DRC, LVS, extraction and its own row) and signoff/steerswitch.toml (the whole IP, every row
+of the specification, the model bench and the decode's testbench and flow). One bench at one
+corner runs on one thread with `make BENCH CORNER=corner`, for example
+`make settling CORNER=ss_cold` or `make model CORNER=ss_hot`, and `make logic_tb` and
+`make logic_flow` run the decode's testbench and ORFS flow.
+
+The targets in the table below run outside CI.
+
+| target | what it runs | results |
+|---|---|---|
+| `make records` | the extracted core alone from 12 to 30 dBm at tt and ss_hot, and the model's gain to 30 dBm and S-parameters from 2 to 3 GHz at the five corners | doc/records |
+| `make schematic` | every bench that carries a row, on the schematic core at the five corners | build/schematic/values.csv |
+| `make datasheet RUN=folder` | the datasheet's pictures and characteristics table from a sign-off run folder | doc/datasheet |
+| `make budget` | the loss, isolation, time-constant and interlock-wait budget of model/budget.py, checked against the sparams bench | printed |
+| `make crossings` | the crossing corners of doc/crossings.rst | build/crossings |
+| `make layout-update` | the layout picture | doc/sw_core_layout.png |
 
 ## 4. Pins and modes
 
@@ -150,6 +168,7 @@ which `make` installs.
 |---|---|
 | signoff | the sign-off command. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
 | ngspice 45 | every bench |
+| OpenVAF (OpenVAF-reloaded) | compiles model/steerswitch.va for ngspice |
 | Yosys with read_slang | synthesis of rtl/decode.sv |
 | Icarus Verilog 13 | decode testbench, RTL and gate level |
 | OpenROAD and ORFS in FLOW_HOME | place, route and timing of decode |
@@ -162,11 +181,14 @@ of each configuration and signoff/pending.
 
 ## 6. Status
 
-signoff/pending lists every part that is not built yet, namely the Verilog-A model, the model's
-planted fault and the datasheet. Every analog row that is built is met on the extracted core, and
-the logic rows are met by the decode testbench and flow. The design review is recorded in
-doc/design_review.rst, and each design failure met so far has a note in doc/notes (listed in
-doc/notes/index.rst).
+Every row of the specification is built and met: the analog rows on the extracted core at every
+corner, the model's agreement at every corner, and the logic rows by the decode's testbench and
+routed flow. signoff/pending is empty. Five planted faults stand, each caught in the sign-off run:
+two in circuits (m1_replica_diode_reversed by series_overlap, vgtx_driver_on_vdd18 by
+model_agreement), one in the layout (cbal_missing_via2 by LVS) and two in the logic
+(decode_rxen_priority by logic_bench, decode_supply_name by logic_reset). The design review is
+recorded in doc/design_review.rst, and each design failure met so far has a note in doc/notes
+(listed in doc/notes/index.rst). The datasheet is doc/datasheet.md.
 
 The kit's deep n-well diode cards do not converge in ngspice 45 and pump DC under a large swing,
 so the switch uses project cards with the kit's DC parameters and a linear capacitor at the well
