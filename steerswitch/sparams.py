@@ -16,20 +16,16 @@ def transmission_db(network, to_port, from_port):
     return 20 * np.log10(np.maximum(np.abs(network.s[:, row, col]), 1e-15))
 
 
+def _centre_index(network):
+    frequency = network.frequency.f
+    index = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    if abs(frequency[index] - CENTRE_HZ) > 1e6:
+        raise MeasurementError("no frequency point within 1 MHz of 2.44 GHz")
+    return index
+
+
 def _at_centre(network, values):
-    frequency = network.frequency.f
-    index = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    if abs(frequency[index] - CENTRE_HZ) > 1e6:
-        raise MeasurementError("no frequency point within 1 MHz of 2.44 GHz")
-    return float(values[index])
-
-
-def _at_centre_complex(network, values):
-    frequency = network.frequency.f
-    index = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    if abs(frequency[index] - CENTRE_HZ) > 1e6:
-        raise MeasurementError("no frequency point within 1 MHz of 2.44 GHz")
-    return complex(values[index])
+    return float(values[_centre_index(network)])
 
 
 def _in_band(network, values):
@@ -91,7 +87,7 @@ def figures(tx_mode, rx_mode):
 def port_impedance(network, port, z0=50.0):
     """Impedance looking into `port` at 2.44 GHz with the other ports in z0."""
     index = PORTS.index(port)
-    reflection = _at_centre_complex(network, network.s[:, index, index])
+    reflection = complex(network.s[_centre_index(network), index, index])
     if reflection == 1:
         raise MeasurementError(f"{port} is an open circuit")
     return complex(z0 * (1 + reflection) / (1 - reflection))
