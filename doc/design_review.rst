@@ -195,9 +195,10 @@ results table names.
        from the extracted capacitors summed by net pair. The model holds its controls at their
        rails. The bench writes `$SIGNOFF_NETLIST` first in every deck, adds the parent levels
        without their includes, and fails on any "redefinition".
-     - Row model_agreement at every corner (0.0029 dB at tt, 0.0035 dB at ss_hot), fault
-       vgtx_driver_on_vdd18 (the VGTX driver on VDD18 moves tx_il_err_db to 0.180 dB at tt and
-       0.311 dB at ss_hot), tests/test_modelfit.py.
+     - Row model_agreement at every corner (0.0029 dB at tt, 0.0041 dB at ss_cold), fault
+       vgtx_driver_on_vdd18 (the VGTX driver on VDD18 moves tx_il_err_db to 0.180 dB at tt,
+       0.311 dB at ss_hot, 0.216 dB at ss_cold, 0.256 dB at fs_cold and 0.157 dB at ff_hot, so
+       the row fails at ss_hot), tests/test_modelfit.py.
    * - R19
      - medium
      - A model whose switch states follow the pins alone has no break-before-make, so about

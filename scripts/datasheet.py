@@ -304,7 +304,7 @@ def _limit(row):
 
 # Benches whose figures are not those of one switch-core netlist
 FIXED_SOURCES = {"model": "model against extracted", "logic_tb": "RTL and gate level",
-                 "logic_flow": "routed decode"}
+                 "logic_flow": "routed decode", "junction": "well junction cards alone"}
 
 
 def _sources(run, bench, wheres):
@@ -691,6 +691,7 @@ def main(argv=None):
     parser.add_argument("--model-record", type=Path, help="CSV of corner,input_dbm,gain_db from the model")
     parser.add_argument("--model-fit-top-dbm", type=float,
                         help="highest input power at which the model was checked against the core")
+    parser.add_argument("--run-name", help="words that name the run in the table (default: its folder)")
     parser.add_argument("--partial", action="store_true",
                         help="accept a run that lacks rows or corners, and list them in the table")
     arguments = parser.parse_args(argv)
@@ -720,10 +721,12 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    named = arguments.run_name or f"the sign-off run in {arguments.run}"
     header = [f"<!-- Written by scripts/datasheet.py from {arguments.run}; do not edit. -->",
               "# steerswitch characteristics", "",
-              f"The figures below come from the sign-off run in {arguments.run} (verdict {report['verdict']}), "
-              f"read at revision {tree}. Min and max are taken over the corners or samples named under over, "
+              f"The figures below come from {named} (verdict {report['verdict']}), "
+              f"read by the script at revision {tree}. Min and max are taken over the corners or samples "
+              "named under over, "
               "and typ is the value at tt. The source is the switch core that each run simulated, as its "
               "cell netlist gives it. H2 is read to about 0.3 dB and H3 to about 2 dB, because the third "
               "harmonic moves with the simulator's reltol (doc/notes/harmonic-reltol.rst)."]

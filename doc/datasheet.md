@@ -249,4 +249,15 @@ The model's gain drop at 18 and 24 dBm is within 0.002 dB of the transistors' at
 0.45 µs on transistors, and it shows no overlap of the series switches on short pin pulses. It
 does not model the control chain's own transistors, so a driver that stops short of its rail shows
 in the transistors alone. The model's S-parameters from 2 to 3 GHz and its gain to 30 dBm at the
-five corners are kept in doc/records.
+five corners are kept in doc/records (`make records`, revision 64646bd).
+
+The model's record at tt over a wider band is given in the table below. The tank resonates near
+the band, so RX-mode isolation falls off on either side of it (model).
+
+| frequency | TX-mode loss | RX-mode loss | TX-mode isolation | RX-mode isolation |
+|---|---|---|---|---|
+| 2.00 GHz | 0.51 dB | 1.15 dB | 35.2 dB | 19.6 dB |
+| 2.20 GHz | 0.55 dB | 1.18 dB | 34.4 dB | 24.1 dB |
+| 2.44 GHz | 0.60 dB | 1.27 dB | 33.6 dB | 32.3 dB |
+| 2.70 GHz | 0.66 dB | 1.41 dB | 32.8 dB | 27.8 dB |
+| 3.00 GHz | 0.73 dB | 1.62 dB | 31.9 dB | 21.7 dB |
