@@ -5,6 +5,7 @@
 import argparse
 import csv
 import hashlib
+import textwrap
 import json
 import math
 import re
@@ -452,6 +453,9 @@ def markdown(entries, header):
 # -----------------------------------------------------------------------------
 # Pictures
 # -----------------------------------------------------------------------------
+TITLE_CHARACTERS = 90
+
+
 def _figure(rows=1, columns=1):
     import matplotlib
     matplotlib.use("Agg")
@@ -463,9 +467,20 @@ def _figure(rows=1, columns=1):
     return figure, axes
 
 
+def _wrapped(text, width=TITLE_CHARACTERS):
+    return "\n".join(textwrap.fill(line, width) for line in text.split("\n"))
+
+
 def _save(figure, path):
     import matplotlib.pyplot as plt
 
+    # Long titles are wrapped, because the picture is only 700 pixels wide.
+    width = TITLE_CHARACTERS if len(figure.axes) == 1 else TITLE_CHARACTERS // 2
+    for axis in figure.axes:
+        if axis.get_title():
+            axis.set_title(_wrapped(axis.get_title(), width))
+    if figure.get_suptitle():
+        figure.suptitle(_wrapped(figure.get_suptitle()))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(figure)
