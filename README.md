@@ -39,11 +39,11 @@ scripts/draw_core.py (`make layout-update`).
 The table below gives every row of the specification at tt and at the worst corner, on the
 schematic core and on the extracted core of the same revision, so the two columns differ by the
 layout alone. The extracted figures come from `signoff run signoff/steerswitch.toml`, run by
-`.ci/run` on a clean clone of revision SIGNOFF_REVISION at the five corners tt, ss_hot, ss_cold,
+`.ci/run` on a clean clone of revision 2b5bd70 at the five corners tt, ss_hot, ss_cold,
 fs_cold and ff_hot. Every bench there simulates the switch core extracted from its layout by
 Magic (capacitance only) with the lumped tank and the control chain as its schematic. The
-schematic figures come from `make schematic` at revision 0f6b669, whose circuits, benches and
-model are those of SIGNOFF_REVISION. The datasheet, doc/datasheet.md, gives minimum, typical and
+schematic figures come from `make schematic` at revision 0f6b669, whose circuits, decks and
+model are those of 2b5bd70. The datasheet, doc/datasheet.md, gives minimum, typical and
 maximum of these and of the other figures a user needs.
 
 | row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst (corner) |

@@ -21,7 +21,7 @@ Every figure in this datasheet is marked as coming from the extracted layout of 
 (with the lumped tank inductor and the control chain as its schematic), from the schematic core,
 or from the Verilog-A model. Unless a figure names another run, it comes from the sign-off run
 `signoff run signoff/steerswitch.toml` made by `.ci/run` on a clean clone of revision
-SIGNOFF_REVISION, at the five corners of section 5. The full table of that run, with every row and
+2b5bd70, at the five corners of section 5. The full table of that run, with every row and
 datasheet figure at minimum, typical and maximum, is doc/datasheet/characteristics.md, written by
 scripts/datasheet.py.
 
