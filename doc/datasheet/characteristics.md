@@ -1,7 +1,7 @@
 <!-- Written by scripts/datasheet.py from /tmp/ci/main/build/signoff/steerswitch; do not edit. -->
 # steerswitch characteristics
 
-The figures below come from the sign-off run that .ci/run made on a clean clone of revision 2b5bd70 (verdict PASS), read by the script at revision 30c3a9b+changes. Min and max are taken over the corners or samples named under over, and typ is the value at tt. The source is the switch core that each run simulated, as its cell netlist gives it. H2 is read to about 0.3 dB and H3 to about 2 dB, because the third harmonic moves with the simulator's reltol (doc/notes/harmonic-reltol.rst).
+The figures below come from the sign-off run that .ci/run made on a clean clone of revision 2b5bd70 (verdict PASS), read by the script at revision 1bc360f. Min and max are taken over the corners or samples named under over, and typ is the value at tt. The source is the switch core that each run simulated, as its cell netlist gives it. H2 is read to about 0.3 dB and H3 to about 2 dB, because the third harmonic moves with the simulator's reltol (doc/notes/harmonic-reltol.rst).
 
 | characteristic | figure | limit | min | typ (tt) | max | unit | over | source |
 |---|---|---|---|---|---|---|---|---|
