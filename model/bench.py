@@ -151,8 +151,7 @@ def level_text(path, listed):
 class Blocks:
     """Copies of device groups, each with its own bias sources, in one op and AC deck."""
 
-    def __init__(self, vdd):
-        self.vdd = vdd
+    def __init__(self):
         self.lines = []
         self.sources = {}
 
@@ -223,7 +222,7 @@ def core_groups(cells):
 
 def block_runs(runner, cells, vdd):
     groups, resistors, mims, capacitors = core_groups(cells)
-    blocks = Blocks(vdd)
+    blocks = Blocks()
 
     # device groups, AC in each state
     for device, instances in groups.items():
@@ -276,9 +275,9 @@ def block_runs(runner, cells, vdd):
             for pair, (g, c) in found.items():
                 label = BRANCH_NAMES[device][pair]
                 values[f"{device}_{label}_c_{state}"] = c
-                # the on channel is the DC conductance below
-                # Branches are passive, so the small negative conductances that
-                # the symmetrised matrix leaves are dropped.
+                # The on channel is the DC conductance below. Branches are
+                # passive, so the small negative conductances that the
+                # symmetrised matrix leaves are dropped.
                 if not (label == "ab" and state == "on"):
                     values[f"{device}_{label}_g_{state}"] = max(g, MIN_CONDUCTANCE)
                     record["dropped_conductance_us"] = (record.get("dropped_conductance_us", 0.0)
@@ -310,8 +309,7 @@ def block_runs(runner, cells, vdd):
         measured = blocks.current((device, "saturation"), drain, op)
         values[f"{device}_vc"] = modelfit.saturation_voltage(VDS_SATURATION, measured, ideal)
 
-    for pair, instances in resistors.items():
-        terminals = pair + ("VSS",) if "VSS" not in pair else pair
+    for pair in resistors:
         values[RESISTORS[pair]] = modelfit.resistance(0.1, blocks.current(("res",) + pair, pair[0], op))
     for pair in mims:
         y = blocks.y_matrix(("mim",) + pair, pair, ac)

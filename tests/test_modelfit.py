@@ -214,15 +214,15 @@ def test_model_parameters(tmp_path):
 
 
 def test_raw_reader_real_and_complex():
-    op = read_raw(CASES / "op.raw")
+    op = read_raw(CASES / "op_ascii_raw.txt")
     assert close(op["i(v_x)"][0], -2.5e-3)
-    ac = read_raw(CASES / "ac.raw")
+    ac = read_raw(CASES / "ac_ascii_raw.txt")
     assert abs(ac["i(v_x)"][1] - (-1.1e-3 - 2.1e-3j)) < 1e-12
     assert ac["frequency"][0].real == pytest.approx(2.44e9)
 
 
 def test_raw_reader_refuses_cut_and_garbled_files(tmp_path):
-    text = (CASES / "ac.raw").read_text()
+    text = (CASES / "ac_ascii_raw.txt").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:len(text) - 60])
     with pytest.raises(MeasurementError):
