@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from steerswitch import MeasurementError, post, tone, touchstone  # noqa: E402
 from steerswitch.deck import load_vectors, parameter, read_deck  # noqa: E402
-from steerswitch.spice_data import FIGURE_LINE  # noqa: E402
+from steerswitch.spice_data import figures_in  # noqa: E402
 
 RUN           = Path("build/signoff/steerswitch")
 CONFIG        = Path("signoff/steerswitch.toml")
@@ -192,15 +192,11 @@ def printed_figures(folder, names):
     found = {}
     for log in ("run.log", "post.log", "command.log"):
         path = Path(folder) / log
-        if not path.is_file():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match and match.group(1) in names:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise RunError(f"{path}: {match.group(1)} is not a number") from None
+        if path.is_file():
+            try:
+                found.update(figures_in(path, names))
+            except MeasurementError as error:
+                raise RunError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise RunError(f"{folder}: no value printed for {', '.join(missing)}")

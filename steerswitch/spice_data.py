@@ -47,19 +47,25 @@ def read_waveform(path):
     return time, value
 
 
-def read_figures(path, names):
-    """The `name = number` lines of a log, for each of `names`; the last one printed wins."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file is missing")
+def figures_in(path, names):
+    """The `name = number` lines of a log that give one of `names`; the last one printed wins."""
     found = {}
-    for line in path.read_text().splitlines():
+    for line in Path(path).read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) in names:
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise MeasurementError(f"{path}: {match.group(1)} is not a number") from None
+    return found
+
+
+def read_figures(path, names):
+    """The `name = number` lines of a log, for each of `names`; the last one printed wins."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    found = figures_in(path, names)
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
