@@ -43,4 +43,15 @@ cw_vgrx vgrx_core VSS 25f
 rw_vbrx vbrx vbrx_core 10
 cw_vbrx vbrx_core VSS 25f
 
+* ----------------------------------------------------------------------------
+* Antenna ESD path and shunt match
+* ----------------------------------------------------------------------------
+* Le carries a discharge at the pad to VSS and cancels the capacitive
+* susceptance that ANT shows in both modes: 6.7 nH, Q 13 at 2.44 GHz, 3.55 ohm
+* at DC. The kit's card has no temperature term, so rle_hot adds the top
+* metal's rise above 27 C (about 0.31 %/K, 4.2 ohm at 85 C); below 27 C the
+* card's own resistance is kept, which overstates the cold loss slightly.
+xle   ANT    le_rise le_ct VSS sky130_fd_pr__ind_05_125
+rle_hot le_rise VSS r={1m + 3.53*3.1m*max(temper - 27, 0)}
+
 .ends steerswitch
