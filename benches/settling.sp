@@ -33,8 +33,10 @@ rrx rx 0 50
 * ----------------------------------------------------------------------------
 * The TX path settles several times faster, so its two cases stop early at
 * 50 ps steps. The RX path follows M2's drain and source through Rs and keeps
-* its tail to 1.07 us at 40 ps, since at 50 ps its gain jumps 0.01 dB near
-* 0.75 us at ss_cold. The post refuses any case still moving at its end.
+* its tail to 1.6 us at 40 ps, since at 50 ps its gain jumps 0.01 dB near
+* 0.75 us at ss_cold. With Rs at 15 kohm the RX gain still moves 0.002 dB per
+* 50 ns at 1.07 us at ss_hot, and 0.001 dB at 1.35 us, the post's limit. The
+* post refuses any case still moving at its end.
 .save v(ant) v(rx)
 
 * KLU solves the matrix of the extracted core about a quarter faster than the
@@ -60,7 +62,7 @@ alterparam rx_after=1
 alterparam tx_peak=0
 alterparam ant_peak=0.632
 reset
-tran 10p 1.07u 0 40p
+tran 10p 1.6u 0 40p
 wrdata settle_pd_rx.txt v(rx)
 destroy all
 
@@ -68,7 +70,7 @@ destroy all
 alterparam tx_before=1
 alterparam rx_before=0
 reset
-tran 10p 1.07u 0 40p
+tran 10p 1.6u 0 40p
 wrdata settle_tx_rx.txt v(rx)
 destroy all
 

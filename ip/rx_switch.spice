@@ -5,9 +5,11 @@
 .subckt rx_switch ANT RX VGRX VBRX G D S PW DNW VDD33 VSS
 
 * -----------------------------------------------------------------------------
-* M2, 20 groups of 6 x 5 um fingers
+* M2, 22 groups of 6 x 5 um fingers
 * -----------------------------------------------------------------------------
-* 600 um total gives Ron2 of 4.9 ohm at ss_hot, inside the 6 ohm target.
+* 660 um total gives Ron2 of about 4.4 ohm at ss_hot. Two groups more than the
+* 6 ohm target needs buy back the RX loss that Le's own loss costs, and hold
+* TX isolation over the band at 30.2 dB (doc/notes/antenna-match-retune.rst).
 * Groups alternate orientation, as drawn mirrored, so d and s carry equal
 * junction area. Shared strips are 0.58 um long and end strips 0.39 um.
 xm2_1  D G S PW sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=8.7 as=9.7 pd=33.48 ps=43.88
@@ -30,6 +32,8 @@ xm2_17 D G S PW sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=8.7 as=9.7 pd=33
 xm2_18 S G D PW sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=8.7 as=9.7 pd=33.48 ps=43.88
 xm2_19 D G S PW sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=8.7 as=9.7 pd=33.48 ps=43.88
 xm2_20 S G D PW sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=8.7 as=9.7 pd=33.48 ps=43.88
+xm2_21 D G S PW sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=8.7 as=9.7 pd=33.48 ps=43.88
+xm2_22 S G D PW sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=8.7 as=9.7 pd=33.48 ps=43.88
 
 * -----------------------------------------------------------------------------
 * Blocking capacitors
@@ -60,9 +64,11 @@ xcbal G D sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * -----------------------------------------------------------------------------
 * Bias resistors
 * -----------------------------------------------------------------------------
-* Rs1 and Rs2 are 10.1 kohm each at res low, so in parallel they hold 5 kohm.
-xrs1 D   VBRX  VSS sky130_fd_pr__res_high_po w=0.69 l=22.8
-xrs2 S   VBRX  VSS sky130_fd_pr__res_high_po w=0.69 l=22.8
+* Rs1 and Rs2 are 15 kohm each at res low. Half again the 5 kohm floor takes
+* 0.009 dB off the RX loss and 0.004 dB off the TX loss, and stretches the bias
+* time constant to about 230 ns at ss_hot, so RX settles near 0.58 us.
+xrs1 D   VBRX  VSS sky130_fd_pr__res_high_po w=0.69 l=34.2
+xrs2 S   VBRX  VSS sky130_fd_pr__res_high_po w=0.69 l=34.2
 
 * gate, p-well and deep n-well at 20 kohm, a gate time constant near 12 ns
 xrg2 VGRX G    VSS sky130_fd_pr__res_high_po w=0.69 l=41.3

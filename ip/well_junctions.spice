@@ -2,10 +2,10 @@
 * well_junctions.spice    deep n-well junctions of M1 and M2
 * =============================================================================
 * The extracted core already holds Magic's fixed well capacitors (M1: 187 fF
-* p-well to deep n-well, 236 fF deep n-well to substrate; M2: 152 fF and
-* 212 fF), and no junction device. The p-well cards here add the share that
+* p-well to deep n-well, 236 fF deep n-well to substrate; M2: 167 fF and
+* 233 fF), and no junction device. The p-well cards here add the share that
 * brings each series chain to the kit's value at 3.3 V reverse (M1 128 fF,
-* M2 131 fF), and the substrate cards carry DC terms only, so nothing is
+* M2 143 fF), and the substrate cards carry DC terms only, so nothing is
 * counted twice (doc/notes/core-layout.rst). Areas are the drawn ones.
 .include pw2dn_junction.spice
 .include ps2dn_junction.spice
@@ -22,8 +22,8 @@ xdps1 VSS DNW1 ps2dn_junction area=1788.2 perim=267.3 cap_scale=0
 * -----------------------------------------------------------------------------
 * M2 wells
 * -----------------------------------------------------------------------------
-* 189 fF of the card's 310 fF
-xdpw2 PW2 DNW2 pw2dn_junction area=1165.7 perim=318.9 cap_scale=0.610
-xdps2 VSS DNW2 ps2dn_junction area=1554.1 perim=328.5 cap_scale=0
+* 205 fF of the card's 340 fF
+xdpw2 PW2 DNW2 pw2dn_junction area=1280.6 perim=348.8 cap_scale=0.604
+xdps2 VSS DNW2 ps2dn_junction area=1704.9 perim=358.4 cap_scale=0
 
 .ends well_junctions

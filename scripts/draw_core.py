@@ -13,7 +13,7 @@ import gdstk
 # Circuit sizes
 # -----------------------------------------------------------------------------
 M1_GROUPS = 20
-M2_GROUPS = 20
+M2_GROUPS = 22
 M3_GROUPS = 8
 C1_UNITS = 6
 C2_UNITS = 6
@@ -28,7 +28,7 @@ CBAL_SIDE = 4.5
 
 RESISTORS = {            # length in um, all 0.69 um wide
     "rg1": 41.4, "rb1": 84.0, "rd1": 84.0,
-    "rs1": 22.8, "rs2": 22.8, "rg2": 41.3, "rb2": 41.3, "rd2": 41.3,
+    "rs1": 34.2, "rs2": 34.2, "rg2": 41.3, "rb2": 41.3, "rd2": 41.3,
     "rg3": 41.3,
 }
 

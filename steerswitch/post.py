@@ -85,6 +85,7 @@ def _harmonics(vectors, power, start):
     between = tone.between_harmonics_dbc(*vectors["v(ant)"], CARRIER_HZ, start, WINDOW_CYCLES,
                                          max(HARMONIC_ORDERS) + 1)
     figures = {f"h{order}_{power}dbm_dbc": level for order, level in levels.items()}
+    figures[f"harmonic_worst_{power}dbm_dbc"] = max(levels.values())
     figures[f"harmonic_floor_{power}dbm_dbc"] = max(max(source.values()), between)
     return figures
 

@@ -9,6 +9,10 @@ from steerswitch.touchstone import PORTS
 CENTRE_HZ = 2.44e9
 BAND_HZ = (2.400e9, 2.4835e9)
 
+# Ports that carry the signal in each mode; the off port of a mode is shunted
+# or faces the open switch, so its return loss is printed but not held.
+THROUGH_PORTS = (("tx", "ANT"), ("tx", "TX"), ("rx", "ANT"), ("rx", "RX"))
+
 
 def transmission_db(network, to_port, from_port):
     """|S(to, from)| in dB over the network's frequencies."""
@@ -81,6 +85,9 @@ def figures(tx_mode, rx_mode):
         impedance = port_impedance(network, "RX")
         values[f"{mode}_mode_rx_resistance_ohm"] = impedance.real
         values[f"{mode}_mode_rx_reactance_ohm"] = impedance.imag
+    values["iso_band_worst_db"] = min(values["tx_iso_band_worst_db"], values["rx_iso_band_worst_db"])
+    values["through_return_loss_db"] = min(
+        values[f"{mode}_mode_{port.lower()}_return_loss_band_worst_db"] for mode, port in THROUGH_PORTS)
     return values
 
 

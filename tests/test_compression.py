@@ -145,3 +145,21 @@ def test_port_dc_of_a_swing_with_offsets():
     assert figures["tx_dc_18dbm_mv"] == pytest.approx(-0.8, abs=0.05)
     with pytest.raises(MeasurementError):
         post._port_dc(vectors, 18, start - 1e-6, stop)
+
+
+@pytest.mark.parametrize("second, third", [(0.02, -0.004), (0.002, 0.03)])
+def test_harmonics_of_a_known_polynomial(second, third):
+    # y = x + a2 x^2 + a3 x^3 of x = A sin: H2 = a2 A^2 / 2, H3 = a3 A^3 / 4 and
+    # the fundamental A + 3 a3 A^3 / 4, each in peak volts
+    time = bench_time(20e-9)
+    start = time[-1] - 20 / CARRIER
+    peak = 2.5
+    x = peak * np.sin(2 * np.pi * CARRIER * time)
+    vectors = {"v(ant)": (time, x + second * x ** 2 + third * x ** 3), "v(pa)": (time, 2 * x)}
+    fundamental = peak + 0.75 * third * peak ** 3
+    h2 = 20 * np.log10(abs(second) * peak ** 2 / 2 / abs(fundamental))
+    h3 = 20 * np.log10(abs(third) * peak ** 3 / 4 / abs(fundamental))
+    figures = post._harmonics(vectors, 18, start)
+    assert figures["h2_18dbm_dbc"] == pytest.approx(h2, abs=0.1)
+    assert figures["h3_18dbm_dbc"] == pytest.approx(h3, abs=0.1)
+    assert figures["harmonic_worst_18dbm_dbc"] == pytest.approx(max(h2, h3), abs=0.1)

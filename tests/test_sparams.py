@@ -163,3 +163,27 @@ def test_rx_port_impedance_in_each_mode(tmp_path):
     assert figures["rx_mode_rx_reactance_ohm"] == pytest.approx(-30.0, abs=0.01)
     assert figures["tx_mode_rx_resistance_ohm"] == pytest.approx(9.0, abs=0.01)
     assert figures["tx_mode_rx_reactance_ohm"] == pytest.approx(-0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("port", ["ANT", "TX"])
+def test_through_return_loss_holds_the_through_ports_only(tmp_path, port):
+    # The shunted RX port in TX mode reflects most; it must not set the figure
+    tx_reflection = {**TX_MODE_REFLECTION, "RX": 0.9, port: 0.5}
+    figures = sparams.figures(round_trip(tmp_path, reflecting(TX_MODE, tx_reflection), "tx"),
+                              round_trip(tmp_path, reflecting(RX_MODE, RX_MODE_REFLECTION), "rx"))
+    assert figures["through_return_loss_db"] == pytest.approx(6.021, abs=0.005)
+
+
+def test_through_return_loss_sees_the_rx_mode_ports(tmp_path):
+    rx_reflection = {**RX_MODE_REFLECTION, "TX": 0.95, "RX": 0.4}
+    figures = sparams.figures(round_trip(tmp_path, reflecting(TX_MODE, TX_MODE_REFLECTION), "tx"),
+                              round_trip(tmp_path, reflecting(RX_MODE, rx_reflection), "rx"))
+    assert figures["through_return_loss_db"] == pytest.approx(7.959, abs=0.005)
+
+
+@pytest.mark.parametrize("leaks", [(0.01, 0.05), (0.05, 0.01)])
+def test_band_isolation_is_the_smaller_of_both_modes(tmp_path, leaks):
+    tx = network({**TX_MODE, ("RX", "TX"): leaks[0]})
+    rx = network({**RX_MODE, ("RX", "TX"): leaks[1]})
+    figures = sparams.figures(round_trip(tmp_path, tx, "tx"), round_trip(tmp_path, rx, "rx"))
+    assert figures["iso_band_worst_db"] == pytest.approx(26.021, abs=0.005)
