@@ -5,10 +5,14 @@
 """Loss shares at 2.44 GHz on the extracted core, bias time constants and replica waits."""
 
 import argparse
+import ast
 import math
+import operator
+import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +22,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "fs_cold", "ff_hot"]
 MODES = ("tx", "rx")
 
 EXTRACTED = ROOT / "build/extracted/sw_core.spice"
+CONFIG = ROOT / "signoff/steerswitch.toml"
 TOP = ROOT / "ip/steerswitch.spice"
 TANK = ROOT / "ip/tank_ind.spice"
 WELLS = ROOT / "ip/well_junctions.spice"
@@ -32,6 +37,10 @@ FF = 1e-15
 
 # Nets held at a fixed potential by the level above
 AC_GROUND = {"VSS", "VGTX", "VGRX", "VBRX", "VDD33"}
+
+# Top-level nets as the network names them
+TOP_NETS = {"ANT": "ANT_pad", "TX": "TX_pad", "RX": "RX_pad",
+            "ant_core": "ANT", "tx_core": "TX", "rx_core": "RX", "VSS": "VSS"}
 
 # Device groups as model/arrays.py names them
 GROUPS = {
@@ -50,6 +59,7 @@ TX_SHARES = {
                                  "Rd2", "Rg3", "M2 well cards", "port RX"],
     "M1 wells and bias R":      ["M1 well cards", "Rg1", "Rb1", "Rd1"],
     "Ld across M1":             ["tank"],
+    "Le":                       ["Le"],
     "port wiring":              ["pad TX", "pad ANT", "pad RX"],
 }
 RX_SHARES = {
@@ -58,6 +68,7 @@ RX_SHARES = {
     "tank and M1":              ["tank", "M1", "M1 well cards", "Rg1", "Rb1", "Rd1", "port TX"],
     "Rs1, Rs2, M3 off":         ["Rs1", "Rs2", "M3", "Rg3"],
     "M2 gate and wells":        ["Rg2", "Rb2", "Rd2", "M2 well cards"],
+    "Le":                       ["Le"],
     "port wiring":              ["pad TX", "pad ANT", "pad RX"],
 }
 
@@ -235,6 +246,228 @@ def drawn_wells():
 
 
 # -----------------------------------------------------------------------------
+# Le, the kit's inductor at ANT
+# -----------------------------------------------------------------------------
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.Pow: operator.pow}
+FUNCTIONS = {"max": max, "min": min, "abs": abs, "sqrt": math.sqrt}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumk])?(?![\w.])", re.I)
+
+
+def spice_expression(text, temperature=None):
+    """A SPICE value or brace expression of numbers, +-*/, max, min, abs, sqrt and temper."""
+    source = text.strip()
+    if source[:1] + source[-1:] in ("''", "{}"):
+        source = source[1:-1]
+
+    def number(match):
+        mantissa, exponent, suffix = match.groups()
+        value = float(mantissa + (exponent or "")) * SCALE.get((suffix or "").lower(), 1)
+        return repr(value)
+
+    def walk(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, float):
+            return node.value
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            return walk(node.operand) * (-1 if isinstance(node.op, ast.USub) else 1)
+        if isinstance(node, ast.Name) and node.id.lower() == "temper" and temperature is not None:
+            return float(temperature)
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
+                and node.func.id.lower() in FUNCTIONS and node.args and not node.keywords):
+            return float(FUNCTIONS[node.func.id.lower()](*(walk(a) for a in node.args)))
+        sys.exit(f"unparsed expression {text!r}")
+
+    try:
+        tree = ast.parse(NUMBER.sub(number, source), mode="eval")
+    except SyntaxError:
+        sys.exit(f"unparsed expression {text!r}")
+    return walk(tree.body)
+
+
+def spice_lines(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name, where):
+    """Pins and body lines of one .subckt."""
+    pins, body = None, []
+    for line in spice_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == name:
+            pins = fields[2:]
+        elif pins is not None and fields[0].lower() == ".ends":
+            return pins, body
+        elif pins is not None:
+            body.append(line)
+    sys.exit(f"{where}: no subcircuit {name}")
+
+
+def passive(line, where, temperature):
+    """Kind, nets and value of one R, C or L line."""
+    match = re.fullmatch(r"([RrCcLl]\w*)\s+(\S+)\s+(\S+)\s+(?:[rcl]\s*=\s*)?('[^']*'|\{[^}]*\}|\S+)",
+                         line.strip(), re.I)
+    if not match:
+        sys.exit(f"{where}: unparsed line {line}")
+    name, a, b, value = match.groups()
+    value = spice_expression(value, temperature)
+    if value <= 0:
+        sys.exit(f"{where}: {name} is not positive")
+    return name[0].upper(), a, b, value
+
+
+def corner_temperatures(config=CONFIG):
+    """Temperature of each corner, through the configuration's includes."""
+    temperatures, files = {}, [Path(config)]
+    while files:
+        path = files.pop()
+        if not path.is_file():
+            sys.exit(f"no configuration {path}")
+        data = tomllib.loads(path.read_text())
+        included = data.get("include", [])
+        files += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
+        for corner in data.get("corner", []):
+            temperatures[corner["name"]] = float(corner["temp"])
+    missing = [c for c in CORNERS if c not in temperatures]
+    if missing:
+        sys.exit(f"{config}: no temperature for {', '.join(missing)}")
+    return temperatures
+
+
+def card_files(config=CONFIG):
+    files = tomllib.loads(Path(config).read_text()).get("spice", {}).get("include", [])
+    return [Path(os.path.expandvars(name)) for name in files]
+
+
+def le_branches(top_text, cards, temperature):
+    """Every branch of the kit inductor at the top level and of what hangs on its own nets.
+
+    The card comes from the configuration's [spice] include files. Its nets
+    are prefixed with the instance name, the instance's own nets (le_rise,
+    le_ct) keep their names and the IP's nets take the network's names.
+    """
+    lines = subcircuit(top_text, "steerswitch", TOP)[1]
+    found = [line for line in lines if line[0] in "Xx"
+             and any(f.startswith("sky130_fd_pr__ind_") for f in line.split())]
+    if len(found) != 1:
+        sys.exit(f"{TOP}: {len(found)} kit inductors at the top level, one expected")
+    fields = found[0].split()
+    model_at = next(i for i, f in enumerate(fields) if f.startswith("sky130_fd_pr__ind_"))
+    instance, nets, model = fields[0], fields[1:model_at], fields[model_at]
+    if fields[model_at + 1:]:
+        sys.exit(f"{TOP}: unparsed parameters on {instance}")
+
+    texts = []
+    for path in cards:
+        if not path.is_file():
+            sys.exit(f"no inductor card {path}")
+        text = path.read_text()
+        if re.search(rf"^\s*\.subckt\s+{re.escape(model)}\s", text, re.M | re.I):
+            texts.append((path, text))
+    if len(texts) != 1:
+        sys.exit(f"{len(texts)} include files define {model}, one expected")
+    path, text = texts[0]
+    pins, body = subcircuit(text, model, path)
+    if len(pins) != len(nets):
+        sys.exit(f"{TOP}: {instance} has {len(nets)} nets, {model} {len(pins)} pins")
+
+    # Card elements, pins on the instance's nets
+    own = {net for net in nets if net not in TOP_NETS}
+    rename = dict(zip(pins, nets))
+    branches = []
+    for line in body:
+        kind, a, b, value = passive(line, path, temperature)
+        branches.append((kind, *(rename.get(n, f"{instance}.{n}") for n in (a, b)), value))
+
+    # Elements of the top level on the instance's own nets
+    for line in lines:
+        if line is found[0] or not own & set(line.split()):
+            continue
+        if line[0] not in "RrCcLl":
+            sys.exit(f"{TOP}: unparsed element on {instance}'s nets: {line}")
+        kind, a, b, value = passive(line, TOP, temperature)
+        for net in (a, b):
+            if net not in own and net not in TOP_NETS:
+                sys.exit(f"{TOP}: {line.split()[0]} ties {instance} to {net}, which the network lacks")
+        branches.append((kind, a, b, value))
+    return [(kind, TOP_NETS.get(a, a), TOP_NETS.get(b, b), value)
+            for kind, a, b, value in branches]
+
+
+def reduce_branches(branches, omega=OMEGA):
+    """Admittance matrix at 2.44 GHz over the network's own live nets, inner nets eliminated."""
+    nets = sorted({n for _, a, b, _ in branches for n in (a, b)} - AC_GROUND)
+    outer = [n for n in nets if n in TOP_NETS.values()]
+    inner = [n for n in nets if n not in outer]
+    if not outer:
+        sys.exit("the inductor touches no net of the network")
+    order = outer + inner
+    index = {net: i for i, net in enumerate(order)}
+    y = np.zeros((len(order), len(order)), complex)
+    for kind, a, b, value in branches:
+        admittance = {"R": 1 / value, "C": 1j * omega * value, "L": 1 / (1j * omega * value)}[kind]
+        live = [index[n] for n in (a, b) if n in index]
+        for i in live:
+            y[i, i] += admittance
+        if len(live) == 2:
+            y[live[0], live[1]] -= admittance
+            y[live[1], live[0]] -= admittance
+    k = len(outer)
+    try:
+        inner_solved = np.linalg.solve(y[k:, k:], y[k:, :k]) if inner else np.zeros((0, k))
+    except np.linalg.LinAlgError:
+        sys.exit("the inductor card has an inner net with no path")
+    return outer, y[:k, :k] - y[:k, k:] @ inner_solved
+
+
+def le_at(temperature, top=TOP, config=CONFIG):
+    return reduce_branches(le_branches(Path(top).read_text(), card_files(config), temperature))
+
+
+# -----------------------------------------------------------------------------
+# Closed form of Le
+# -----------------------------------------------------------------------------
+def mismatch_db(y):
+    """Mismatch loss of a port whose admittance, normalised to 1/Z0, is y."""
+    return 10 * math.log10(abs(1 + y) ** 2 / (4 * y.real))
+
+
+def shunt_closed_form(y_le, y_port):
+    """Le as Rp = Q·ωL in parallel with L across the port.
+
+    y_le is Le's one-port admittance and y_port the admittance that the port
+    shows without it, both in siemens. The shunt loss is the power that Rp
+    takes on a matched line, 10·log(1 + Z0/Rp). Its small reflection belongs
+    to the mismatch removed, the port's mismatch before less after Rp and the
+    susceptance 1/(ωL) are put across it.
+    """
+    z = 1 / y_le
+    if z.imag <= 0 or z.real <= 0:
+        sys.exit(f"Le is not a lossy inductor at {FREQ / 1e9:g} GHz: {z:.3f} ohm")
+    inductance, q = z.imag / OMEGA, z.imag / z.real
+    rp = q * OMEGA * inductance
+    b_le = 1 / (OMEGA * inductance)
+    y = Z0 * y_port
+    return {
+        "L": inductance, "Q": q, "Rp": rp, "B": b_le, "port B": y_port.imag,
+        "shunt loss": 10 * math.log10(1 + Z0 / rp),
+        "mismatch removed": mismatch_db(y) - mismatch_db(y + Z0 / rp - 1j * Z0 * b_le),
+    }
+
+
+# -----------------------------------------------------------------------------
 # Network at 2.44 GHz
 # -----------------------------------------------------------------------------
 class Network:
@@ -283,9 +516,10 @@ class Network:
 
 
 # The core's device groups come from model/arrays.py, every capacitor from Magic, the
-# tank from tank_ind.spice and the pad-side runs from steerswitch.spice.
-def build(mode, groups, wiring, pads, tank, change=None, with_wiring=True):
-    """The core in one mode with the pads, the tank and the wiring, sizes scaled by `change`."""
+# tank from tank_ind.spice, the pad-side runs from steerswitch.spice and Le from the
+# kit's card.
+def build(mode, groups, wiring, pads, tank, le, change=None, with_wiring=True):
+    """The core in one mode with the pads, the tank, Le and the wiring, sizes scaled by `change`."""
     change = change or {}
     m3 = change.get("m3_groups", 8) / 8
     c1 = change.get("c1_units", 6) / 6
@@ -320,40 +554,54 @@ def build(mode, groups, wiring, pads, tank, change=None, with_wiring=True):
     for port, (r, c) in pads.items():
         net.branch(f"pad {port}", f"{port}_pad", port, 1 / r)
         net.branch("pad wiring", port, "VSS", 1j * OMEGA * c)
+    if le is not None:
+        net.add("Le", *le)
     return net
 
 
 PORTS = ["TX_pad", "ANT_pad", "RX_pad"]
 
 
-def solve(mode, groups, wiring, pads, tank, change=None, with_wiring=True):
-    """S-parameter figures in dB and the absorbed power shares of the selected path."""
-    net = build(mode, groups, wiring, pads, tank, change, with_wiring)
-    source, load, other = (("TX_pad", "ANT_pad", "RX_pad") if mode == "tx"
-                           else ("ANT_pad", "RX_pad", "TX_pad"))
-    v = net.drive(PORTS, source)
+def through(net, ports, source, load):
+    """Loss, reflection and absorbed shares from `source` to `load`, every port in Z0."""
+    v = net.drive(ports, source)
     s_in = v[net.nodes[source]] - 1
     s_through = v[net.nodes[load]]
-    s_other = v[net.nodes[other]]
-    shares = net.absorbed(v)
-    shares[f"port {other.split('_')[0]}"] = abs(s_other) ** 2
-
-    # Isolation to RX with TX driven, in both modes
-    v_tx = net.drive(PORTS, "TX_pad") if mode == "rx" else v
-    iso = -20 * math.log10(abs(v_tx[net.nodes["RX_pad"]]))
-
-    # Port return loss at RX in RX mode
-    v_rx = net.drive(PORTS, "RX_pad")
     return {
         "loss": -20 * math.log10(abs(s_through)),
         "return": -20 * math.log10(abs(s_in)),
-        "rx_port_return": -20 * math.log10(abs(v_rx[net.nodes["RX_pad"]] - 1)),
-        "iso": iso,
         "reflected": abs(s_in) ** 2,
         "delivered": abs(s_through) ** 2,
-        "shares": shares,
+        "shares": net.absorbed(v),
         "z_in": Z0 * (1 + s_in) / (1 - s_in),
+        "voltages": v,
     }
+
+
+def port_admittance(net, ports, port):
+    """Admittance that a port shows with the others in Z0, in siemens."""
+    s = net.drive(ports, port)[net.nodes[port]] - 1
+    return (1 - s) / (1 + s) / Z0
+
+
+def solve(mode, groups, wiring, pads, tank, le, change=None, with_wiring=True):
+    """S-parameter figures in dB and the absorbed power shares of the selected path."""
+    net = build(mode, groups, wiring, pads, tank, le, change, with_wiring)
+    source, load, other = (("TX_pad", "ANT_pad", "RX_pad") if mode == "tx"
+                           else ("ANT_pad", "RX_pad", "TX_pad"))
+    result = through(net, PORTS, source, load)
+    v = result.pop("voltages")
+    result["shares"][f"port {other.split('_')[0]}"] = abs(v[net.nodes[other]]) ** 2
+
+    # Isolation to RX with TX driven, in both modes
+    v_tx = net.drive(PORTS, "TX_pad") if mode == "rx" else v
+    result["iso"] = -20 * math.log10(abs(v_tx[net.nodes["RX_pad"]]))
+
+    # Port return loss at RX, and what ANT shows
+    v_rx = net.drive(PORTS, "RX_pad")
+    result["rx_port_return"] = -20 * math.log10(abs(v_rx[net.nodes["RX_pad"]] - 1))
+    result["y_ant"] = port_admittance(net, PORTS, "ANT_pad")
+    return result
 
 
 def loss_shares(result, rows, port):
@@ -380,18 +628,50 @@ def bias_wiring(wiring):
 # -----------------------------------------------------------------------------
 # Budget at one corner
 # -----------------------------------------------------------------------------
-def budget(corner, t, groups, core, pads, tank, bench):
+def le_closed_form(le, modes):
+    """Le's share in closed form beside the nodal network's, in each mode."""
+    nets, matrix = le
+    if nets != ["ANT_pad"]:
+        sys.exit(f"Le sits on {', '.join(nets)}, not from ANT to VSS")
+    table = {}
+    for label, (with_le, without_le, open_result, port) in modes.items():
+        form = shunt_closed_form(matrix[0, 0], open_result["y_ant"])
+        table |= {"Le, nH": form["L"] / 1e-9, "Le, Q": form["Q"], "Rp = Q·ωL, ohm": form["Rp"],
+                  "1/(ωL), mS": form["B"] * 1e3}
+        removed = without_le[f"mismatch at {port}"] - with_le[f"mismatch at {port}"]
+        table |= {
+            f"{label}: ANT susceptance without Le, mS": form["port B"] * 1e3,
+            f"{label}: Le share, closed form": form["shunt loss"],
+            f"{label}: Le share, nodal": with_le["Le"],
+            f"{label}: Le share, difference": form["shunt loss"] - with_le["Le"],
+            f"{label}: mismatch removed, closed form": form["mismatch removed"],
+            f"{label}: mismatch removed, nodal": removed,
+            f"{label}: mismatch removed, difference": form["mismatch removed"] - removed,
+        }
+    return table
+
+
+def budget(corner, t, groups, core, pads, tank, le, bench):
     wiring, mims, resistors, widths = core
-    tx = solve("tx", groups, wiring, pads, tank)
-    rx = solve("rx", groups, wiring, pads, tank)
-    tx_bare = solve("tx", groups, wiring, pads, tank, with_wiring=False)
-    rx_bare = solve("rx", groups, wiring, pads, tank, with_wiring=False)
+    tx = solve("tx", groups, wiring, pads, tank, le)
+    rx = solve("rx", groups, wiring, pads, tank, le)
+    tx_bare = solve("tx", groups, wiring, pads, tank, le, with_wiring=False)
+    rx_bare = solve("rx", groups, wiring, pads, tank, le, with_wiring=False)
+    tx_open = solve("tx", groups, wiring, pads, tank, None)
+    rx_open = solve("rx", groups, wiring, pads, tank, None)
 
     tx_table = loss_shares(tx, TX_SHARES, "TX")
     rx_table = loss_shares(rx, RX_SHARES, "ANT")
     tx_table["total"], rx_table["total"] = tx["loss"], rx["loss"]
     tx_table["of the total, extracted wiring"] = tx["loss"] - tx_bare["loss"]
     rx_table["of the total, extracted wiring"] = rx["loss"] - rx_bare["loss"]
+    tx_table["total without Le"], rx_table["total without Le"] = tx_open["loss"], rx_open["loss"]
+
+    # Closed form against the shares with and without Le
+    le_table = le_closed_form(le, {
+        "TX": (tx_table, loss_shares(tx_open, TX_SHARES, "TX"), tx_open, "TX"),
+        "RX": (rx_table, loss_shares(rx_open, RX_SHARES, "ANT"), rx_open, "ANT"),
+    })
 
     agreement = {
         "TX loss, budget": tx["loss"], "TX loss, sparams": bench["tx_il_db"],
@@ -459,7 +739,7 @@ def budget(corner, t, groups, core, pads, tank, bench):
         "other wiring at s2 fF": (wire("s2") - overlap("RX", "s2")) / FF,
         "other wiring at RX fF": (wire("RX") - overlap("RX", "s2")) / FF,
     }
-    return tx_table, rx_table, agreement, tau, figures
+    return tx_table, rx_table, le_table, agreement, tau, figures
 
 
 # -----------------------------------------------------------------------------
@@ -483,7 +763,7 @@ TRADES = {
 }
 
 
-def trades(corner, groups, core, pads, tank, t):
+def trades(corner, groups, core, pads, tank, le, t):
     wiring, mims, resistors, _ = core
     rs = t["hpo_ohm_per_um"] * resistors["VBRX", "d2"] + t["hpo_head_ohm"]
     c_block = sum(t["mim_area_ff_um2"] * w * l + t["mim_perim_ff_um"] * 2 * (w + l)
@@ -491,8 +771,8 @@ def trades(corner, groups, core, pads, tank, t):
     c_ds = bias_wiring(wiring)
     rows = {}
     for name, change in TRADES.items():
-        tx = solve("tx", groups, wiring, pads, tank, change)
-        rx = solve("rx", groups, wiring, pads, tank, change)
+        tx = solve("tx", groups, wiring, pads, tank, le, change)
+        rx = solve("rx", groups, wiring, pads, tank, le, change)
         units = change.get("c1_units", 6) / 6
         rows[name] = {
             "RX loss": rx["loss"], "TX loss": tx["loss"], "TX iso": tx["iso"],
@@ -500,12 +780,12 @@ def trades(corner, groups, core, pads, tank, t):
             "tau D,S ns": rs * change.get("rs_scale", 1) / 2 * (2 * c_block + c_ds) * units / 1e-9,
         }
     # Each extracted capacitor of 10 fF or more taken out alone
-    base = solve("rx", groups, wiring, pads, tank)["loss"]
+    base = solve("rx", groups, wiring, pads, tank, le)["loss"]
     gains = []
     for index, (a, b, c) in enumerate(wiring):
         if c >= 10 * FF:
             rest = wiring[:index] + wiring[index + 1:]
-            gains.append((base - solve("rx", groups, rest, pads, tank)["loss"], a, b, c))
+            gains.append((base - solve("rx", groups, rest, pads, tank, le)["loss"], a, b, c))
     print(f"\nRX loss bought at {corner} by taking out one extracted capacitor, predicted")
     for gain, a, b, c in sorted(gains, reverse=True)[:12]:
         print(f"  {a + ' to ' + b:26s}{c / FF:9.1f} fF{gain:9.3f} dB")
@@ -530,6 +810,23 @@ def print_table(title, rows, corners, unit, digits, target=None):
         print(f"  {name:34s}{values}{goal}")
 
 
+def failures(agreement, le_rows, corners):
+    """The budget's checks against the bench and of Le's closed form."""
+    found = []
+    worst = max(abs(agreement[c][f"{mode} loss, difference"]) for c in corners for mode in ("TX", "RX"))
+    if worst > AGREEMENT_DB:
+        found.append(f"budget and sparams bench differ by {worst:.3f} dB, more than {AGREEMENT_DB} dB")
+
+    # The closed form takes ANT for a matched port, which it is only roughly, so
+    # it is held to the same agreement as the network is to the bench.
+    worst = max(abs(le_rows[c][f"{mode}: {share}, difference"]) for c in corners
+                for mode in ("TX", "RX") for share in ("Le share", "mismatch removed"))
+    if worst > AGREEMENT_DB:
+        found.append(f"Le's closed form and the network differ by {worst:.3f} dB, "
+                     f"more than {AGREEMENT_DB} dB")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--trades", action="store_true", help="print the RX-match trades")
@@ -537,20 +834,22 @@ def main():
     args = parser.parse_args()
     corners = args.corner or CORNERS
 
+    temperatures = corner_temperatures()
     extract()
     core = core_netlist()
     pads, tank = pad_runs(), tank_values()
 
-    tx, rx, agreement, tau, figures, waits = {}, {}, {}, {}, {}, {}
+    tx, rx, le_rows, agreement, tau, figures, waits = {}, {}, {}, {}, {}, {}, {}
     for corner in corners:
+        le = le_at(temperatures[corner])
         t = device_table(corner)
         groups = admittances(corner)
         bench = bench_figures("signoff/steerswitch.toml", "sparams", corner)
-        tx[corner], rx[corner], agreement[corner], tau[corner], figures[corner] = budget(
-            corner, t, groups, core, pads, tank, bench)
+        tx[corner], rx[corner], le_rows[corner], agreement[corner], tau[corner], figures[corner] = \
+            budget(corner, t, groups, core, pads, tank, le, bench)
         waits[corner] = interlock_wait(corner)
         if args.trades:
-            trades(corner, groups, core, pads, tank, t)
+            trades(corner, groups, core, pads, tank, le, t)
 
     print_table("Design figures, extracted core", figures, corners, 1, 2)
     print_table("TX-mode loss at 2.44 GHz, extracted core, dB", tx, corners, 1, 3,
@@ -559,6 +858,7 @@ def main():
     print_table("RX-mode loss at 2.44 GHz, extracted core, dB", rx, corners, 1, 3,
                 {"Ron2": 0.50, "C1 and C2": 0.10, "tank and M1": 0.20, "Rs1, Rs2, M3 off": 0.20,
                  "total": 1.20})
+    print_table("Le at ANT, closed form and nodal network, shares in dB", le_rows, corners, 1, 3)
     print_table("Budget against the sparams bench on the extracted core, dB", agreement,
                 corners, 1, 3)
     print_table("Bias time constants, ns", tau, corners, 1e9, 1,
@@ -568,9 +868,9 @@ def main():
     print_table("Interlock wait from the edge, replica against the previous gate", waits,
                 corners, 1, 1, {"TX to RX: ratio": 2.0, "RX to TX: ratio": 2.0})
 
-    worst = max(abs(agreement[c][f"{mode} loss, difference"]) for c in corners for mode in ("TX", "RX"))
-    if worst > AGREEMENT_DB:
-        sys.exit(f"budget and sparams bench differ by {worst:.3f} dB, more than {AGREEMENT_DB} dB")
+    found = failures(agreement, le_rows, corners)
+    if found:
+        sys.exit("\n".join(found))
 
 
 if __name__ == "__main__":
