@@ -25,6 +25,7 @@ EXTRACTED = ROOT / "build/extracted/sw_core.spice"
 CONFIG = ROOT / "signoff/steerswitch.toml"
 TOP = ROOT / "ip/steerswitch.spice"
 TANK = ROOT / "ip/tank_ind.spice"
+DRAWING = ROOT / "scripts/draw_core.py"
 WELLS = ROOT / "ip/well_junctions.spice"
 
 # Largest difference allowed between the budget's totals and the sparams bench
@@ -521,9 +522,9 @@ class Network:
 def build(mode, groups, wiring, pads, tank, le, change=None, with_wiring=True):
     """The core in one mode with the pads, the tank, Le and the wiring, sizes scaled by `change`."""
     change = change or {}
-    m3 = change.get("m3_groups", 8) / 8
-    c1 = change.get("c1_units", 6) / 6
-    c2 = change.get("c2_units", 6) / 6
+    drawn = change.get("drawn", {})
+    m3, c1, c2 = (change[key] / drawn[key] if key in change else 1.0
+                  for key in ("m3_groups", "c1_units", "c2_units"))
     rs = change.get("rs_scale", 1.0)
 
     scale = {"M3": m3, "C1": c1, "C2": c2, "Rs1": 1 / rs, "Rs2": 1 / rs}
@@ -763,17 +764,28 @@ TRADES = {
 }
 
 
+def drawn_counts(mims):
+    """M3 groups of the drawing, C1 and C2 units of the extracted core."""
+    groups = re.search(r"^M3_GROUPS\s*=\s*(\d+)", DRAWING.read_text(), re.M)
+    if not groups:
+        sys.exit(f"{DRAWING}: no M3_GROUPS")
+    return {"m3_groups": int(groups.group(1)), "c1_units": len(mims["ANT", "d2"]),
+            "c2_units": len(mims["RX", "s2"])}
+
+
 def trades(corner, groups, core, pads, tank, le, t):
     wiring, mims, resistors, _ = core
+    drawn = drawn_counts(mims)
     rs = t["hpo_ohm_per_um"] * resistors["VBRX", "d2"] + t["hpo_head_ohm"]
     c_block = sum(t["mim_area_ff_um2"] * w * l + t["mim_perim_ff_um"] * 2 * (w + l)
                   for w, l in mims["ANT", "d2"]) * FF
     c_ds = bias_wiring(wiring)
     rows = {}
     for name, change in TRADES.items():
+        change = {**change, "drawn": drawn}
         tx = solve("tx", groups, wiring, pads, tank, le, change)
         rx = solve("rx", groups, wiring, pads, tank, le, change)
-        units = change.get("c1_units", 6) / 6
+        units = change.get("c1_units", drawn["c1_units"]) / drawn["c1_units"]
         rows[name] = {
             "RX loss": rx["loss"], "TX loss": tx["loss"], "TX iso": tx["iso"],
             "RX iso": rx["iso"], "ANT RL": rx["return"], "RX RL": rx["rx_port_return"],
