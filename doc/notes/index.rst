@@ -15,6 +15,8 @@ The notes are listed in the following table.
 
    * - File
      - Subject
+   * - antenna-match-retune.rst
+     - Core retuned around Le
    * - bench-time-step.rst
      - Bench figures that move with the time step
    * - core-layout.rst
