@@ -25,7 +25,8 @@ CORE = "sw_core"
 
 FREQ = 2.44e9
 OMEGA = 2 * math.pi * FREQ
-BAND = "lin 168 2.4G 2.4835G"
+BAND_START, BAND_STOP = 2.4e9, 2.4835e9
+BAND = f"lin 168 {BAND_START:g} {BAND_STOP:g}"
 PORTS = ("ANT", "TX", "RX")
 
 # Smoothing widths of the model are fixed by its form, not measured.
@@ -93,6 +94,10 @@ FINAL_WINDOW_S = 50e-9
 SETTLED_CHANGE_DB = 0.001
 PULSES_NS = {"tx": (60, 80, 95, 105, 120, 150), "rx": (110, 125, 140, 160, 200)}
 PROBES = ("v_g1", "v_tx", "v_ant", "v_g2", "v_d2", "v_s2")
+
+# Every element of the model is reciprocal, so its S-matrix is symmetric. The
+# OpenVAF on this machine has compiled forms of the model that were not.
+ASYMMETRY_LIMIT = 1e-6
 
 # Lines of an ngspice log that void a run. ngspice keeps the first of two
 # subcircuit definitions and only warns, so a redefinition fails the bench.
@@ -334,6 +339,117 @@ def block_runs(runner, cells, vdd):
 
 
 # -----------------------------------------------------------------------------
+# Le, the kit inductor at the antenna pad
+# -----------------------------------------------------------------------------
+TOP_CELL = "steerswitch"
+INDUCTOR_PREFIX = "sky130_fd_pr__ind_"
+LE_PINS = ("ant", "vss")
+LE_DC_V = 0.1
+LE_SOURCE = "v_le"
+
+
+def tokens(line):
+    """Fields of a SPICE line, with a braced expression kept as one field."""
+    return re.findall(r"(?:[^\s{]|\{[^}]*\})+", line)
+
+
+def element_nets(fields):
+    """Positions of the nets in an element's fields, and its model for an instance."""
+    kind = fields[0][0].lower()
+    if kind == "x":
+        named = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+        if named < 3:
+            raise MeasurementError(f"unparsed instance: {' '.join(fields)}")
+        return list(range(1, named - 1)), fields[named - 1].lower()
+    if kind in "rcl" and len(fields) >= 4:
+        return [1, 2], None
+    return None, None
+
+
+def inductor_network(text, cell=TOP_CELL):
+    """The shunt inductor at ANT and the elements on its inner nets, as the level writes them.
+
+    ANT becomes le_ant, VSS ground and every inner net gets an n_ prefix. The
+    network may reach no port of the level but ANT and VSS.
+    """
+    elements = []
+    for line in netlist.subckt_lines(text, cell):
+        fields = tokens(line)
+        indices, model = element_nets(fields)
+        elements.append((fields, indices, model))
+    ports = {port.lower() for port in netlist.subckt_ports(text, cell)}
+    inductors = [item for item in elements if item[2] and item[2].startswith(INDUCTOR_PREFIX)]
+    if len(inductors) != 1:
+        raise MeasurementError(f"{cell}: {len(inductors)} kit inductors, expected one at ANT")
+    fields, indices, _ = inductors[0]
+    if LE_PINS[0] not in {fields[index].lower() for index in indices}:
+        raise MeasurementError(f"{cell}: the kit inductor does not touch ANT")
+
+    chosen, inner = [], set()
+    grown = [inductors[0]]
+    while grown:
+        chosen += grown
+        for fields, indices, _ in grown:
+            inner |= {fields[index].lower() for index in indices} - set(LE_PINS)
+        grown = []
+        for item in elements:
+            fields, indices, _ = item
+            if any(item is taken for taken in chosen):
+                continue
+            if indices is None:
+                if any(field.lower() in inner for field in fields[1:]):
+                    raise MeasurementError(f"{cell}: unparsed element on the inductor: {' '.join(fields)}")
+                continue
+            if {fields[index].lower() for index in indices} & inner:
+                grown.append(item)
+
+    outside = inner & ports
+    if outside:
+        raise MeasurementError(f"{cell}: the inductor's network reaches the ports {sorted(outside)}")
+    reached = {fields[index].lower() for fields, indices, _ in chosen for index in indices}
+    if LE_PINS[1] not in reached:
+        raise MeasurementError(f"{cell}: the inductor's network does not reach VSS")
+
+    names = {LE_PINS[0]: "le_ant", LE_PINS[1]: "0"}
+    lines = []
+    for fields, indices, _ in chosen:
+        mapped = list(fields)
+        for index in indices:
+            net = fields[index].lower()
+            mapped[index] = names.get(net, f"n_{net}")
+        lines.append(" ".join(mapped))
+    return lines
+
+
+def inductor_run(runner):
+    body = [f"{LE_SOURCE} le_ant 0 dc {LE_DC_V} ac 1"] + inductor_network(TOP.read_text())
+    runner.run("le", "block run of Le as the top level instantiates it", body,
+               ["op", "write le_op.raw", f"ac {BAND}", "write le_ac.raw"])
+    return inductor_values(runner.folder)
+
+
+def inductor_values(folder):
+    """Le's branch from its block run: DC resistance, then L and the shunt terms over the band."""
+    op = read_raw(Path(folder) / "le_op.raw")
+    ac = read_raw(Path(folder) / "le_ac.raw")
+    name = f"i({LE_SOURCE})"
+    for run, vectors in (("operating point", op), ("AC run", ac)):
+        if name not in vectors:
+            raise MeasurementError(f"Le's {run} holds no {name}")
+    if "frequency" not in ac:
+        raise MeasurementError("Le's AC run holds no frequency")
+    resistance = modelfit.resistance(LE_DC_V, -float(np.real(op[name][0])))
+    frequency = np.real(ac["frequency"])
+    admittance = -ac[name]
+    inductance, series, conductance, capacitance, error = modelfit.shunt_inductor(
+        frequency, admittance, resistance)
+    centre = 1 / admittance[int(np.argmin(np.abs(frequency - FREQ)))]
+    values = {"le": inductance, "rle": series, "gle": conductance, "cle": capacitance}
+    record = {"le_rdc_ohm": resistance, "le_q": float(centre.imag / centre.real), "le_fit_error": error}
+    return values, record
+
+
+# -----------------------------------------------------------------------------
 # Control chain and interlock block runs
 # -----------------------------------------------------------------------------
 # Each replica's output rises as its replica passes the trip point on the slow
@@ -505,11 +621,31 @@ def model_runs(runner, values, vdd, vdd18):
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
+def asymmetry(network):
+    """Largest difference between S[i, j] and S[j, i]."""
+    s = np.asarray(network.s)
+    if s.ndim != 3 or s.shape[1] != s.shape[2]:
+        raise MeasurementError(f"S-parameters of shape {s.shape} are not square matrices")
+    return float(np.max(np.abs(s - np.transpose(s, (0, 2, 1)))))
+
+
+def check_reciprocal(found, prefix):
+    worst = max(asymmetry(network) for network in found.values())
+    if worst > ASYMMETRY_LIMIT:
+        raise MeasurementError(f"{prefix}: S-matrix asymmetric by {worst:.2e}, so the compiled "
+                               "model is not the network its source describes")
+    return worst
+
+
 def networks(folder, prefix):
     found = {}
     for mode in ("tx", "rx"):
         network = from_wrdata(Path(folder) / f"{prefix}_sp_{mode}.txt", PORTS)
         found[mode] = network
+    if not np.array_equal(found["tx"].frequency.f, found["rx"].frequency.f):
+        raise MeasurementError(f"{prefix}: the TX-mode and RX-mode sweeps differ in frequency")
+    if prefix != "ip":
+        check_reciprocal(found, prefix)
     sparams.check_selected(found["tx"], "TX", ("ANT", "TX"), [("RX", "TX"), ("RX", "ANT")])
     sparams.check_selected(found["rx"], "RX", ("RX", "ANT"), [("RX", "TX"), ("ANT", "TX")])
     return {
@@ -520,16 +656,26 @@ def networks(folder, prefix):
     }, found["tx"].frequency.f
 
 
-def band_errors(model, transistors, frequency):
-    figures = {}
+def band_errors(model, transistors, frequency, reference):
+    """Largest difference of each figure over the band, and the larger of the two isolations."""
+    frequency, reference = np.asarray(frequency, float), np.asarray(reference, float)
+    if frequency.shape != reference.shape or not np.allclose(frequency, reference, rtol=1e-9):
+        raise MeasurementError("the model and the transistors were swept at different frequencies")
+    if frequency.min() > BAND_START * (1 + 1e-9) or frequency.max() < BAND_STOP * (1 - 1e-9):
+        raise MeasurementError("the sweep does not cover 2.400 to 2.4835 GHz")
     centre = int(np.argmin(np.abs(frequency - FREQ)))
     if abs(frequency[centre] - FREQ) > 1e6:
         raise MeasurementError("no frequency point within 1 MHz of 2.44 GHz")
+    inside = (frequency >= BAND_START * (1 - 1e-9)) & (frequency <= BAND_STOP * (1 + 1e-9))
+    figures = {}
     for name in ("tx_il", "rx_il", "tx_iso", "rx_iso"):
-        error = model[name] - transistors[name]
-        figures[f"{name}_err_db"] = float(np.max(np.abs(error)))
+        if np.shape(model[name]) != frequency.shape or np.shape(transistors[name]) != frequency.shape:
+            raise MeasurementError(f"{name}: one value a frequency is needed")
+        error = np.asarray(model[name]) - np.asarray(transistors[name])
+        figures[f"{name}_err_db"] = float(np.max(np.abs(error[inside])))
         figures[f"{name}_model_db"] = float(model[name][centre])
         figures[f"{name}_transistors_db"] = float(transistors[name][centre])
+    figures["iso_err_db"] = max(figures["tx_iso_err_db"], figures["rx_iso_err_db"])
     return figures
 
 
@@ -602,6 +748,7 @@ def records(runner, values, vdd, vdd18):
     (runner.folder / "record_compression.csv").write_text("\n".join(lines) + "\n")
 
     found = {mode: from_wrdata(runner.folder / f"record_sp_{mode}.txt", PORTS) for mode in ("tx", "rx")}
+    check_reciprocal(found, "record")
     columns = {"tx_il_db": ("tx", "ANT", "TX"), "tx_iso_db": ("tx", "RX", "TX"),
                "rx_il_db": ("rx", "RX", "ANT"), "rx_iso_db": ("rx", "RX", "TX")}
     for mode in ("tx", "rx"):
@@ -635,6 +782,9 @@ def parameters(runner, cells, vdd, vdd18):
     values.update(control)
     values.update(supply_sense_run(runner, vdd))
     record.update(control_record)
+    inductor, inductor_record = inductor_run(runner)
+    values.update(inductor)
+    record.update(inductor_record)
 
     # pad runs are the top level's own estimates
     text = TOP.read_text()
@@ -674,8 +824,8 @@ def main():
         model_runs(runner, values, vdd, vdd18)
 
         model, frequency = networks(folder, "model")
-        transistors, _ = networks(folder, "ip")
-        figures = band_errors(model, transistors, frequency)
+        transistors, reference = networks(folder, "ip")
+        figures = band_errors(model, transistors, frequency, reference)
         model_drop, _ = gain_drops(folder, "model")
         transistor_drop, _ = gain_drops(folder, "ip")
         for power in POWERS_DBM[1:]:

@@ -42,8 +42,8 @@ module steerswitch(ANT, TX, RX, TXEN, RXEN, VDD33, VDD18, VSS);
     electrical tx_c, ant_c, rx_c;
     // switch nodes
     electrical g1, pw1, dnw1, d2, s2, g2, pw2, dnw2, g3;
-    // tank
-    electrical tank_mid, tank_i;
+    // tank and Le
+    electrical tank_mid, tank_i, le_mid, le_i;
     // series nodes of the device losses
     electrical l1ab, l1ag, l1aw, l1bg, l1bw, l1gw, l2ab, l2ag, l2aw, l2bg, l2bw, l2gw;
     electrical l3ab, l3ag, l3bg;
@@ -51,7 +51,7 @@ module steerswitch(ANT, TX, RX, TXEN, RXEN, VDD33, VDD18, VSS);
     electrical tx_ls, rx_ls, drive_tx, drive_rx, rep_gtx, rep_grx, rep_brx;
 
     // -------------------------------------------------------------------------
-    // Pad runs and tank
+    // Pad runs, tank and Le
     // -------------------------------------------------------------------------
     parameter real rpad_tx  = 0.3;
     parameter real rpad_ant = 0.3;
@@ -61,6 +61,13 @@ module steerswitch(ANT, TX, RX, TXEN, RXEN, VDD33, VDD18, VSS);
     parameter real cpad_rx  = 40f;
     parameter real ld       = 11.75n;
     parameter real rtank    = 18.0;
+    // Le from ANT to VSS: series L and R with a shunt loss and capacitance.
+    // The shunt loss carries DC too, so rle is set that the branch has the
+    // inductor's DC resistance.
+    parameter real le       = 5.8n;
+    parameter real rle      = 3.55;
+    parameter real gle      = 0.3m;
+    parameter real cle      = 0.1p;
 
     // -------------------------------------------------------------------------
     // Channels: G = k x / (1 + theta x) near zero drain-source voltage, with
@@ -268,6 +275,20 @@ module steerswitch(ANT, TX, RX, TXEN, RXEN, VDD33, VDD18, VSS);
         I(tank_i) <+ -V(tx_c, tank_mid);
         I(tank_i) <+ ddt(ld / 50 * V(tank_i));
         I(tank_mid, ant_c) <+ V(tank_mid, ant_c) / rtank;
+
+        // ---------------------------------------------------------------------
+        // Le, antenna shunt inductor at the pad
+        // ---------------------------------------------------------------------
+        I(ANT, le_mid) <+ V(le_i) / 50;
+        I(le_i) <+ -V(ANT, le_mid);
+        I(le_i) <+ ddt(le / 50 * V(le_i));
+        I(le_mid, VSS) <+ V(le_mid, VSS) / rle;
+
+        // The shunt is written on V(ANT) - V(VSS) on purpose. With V(ANT, VSS),
+        // or with the loss behind its own blocking capacitor, OpenVAF compiled
+        // a model that was not symmetric or stalled in transient
+        // (doc/notes/model-openvaf-reactive.rst).
+        I(ANT, VSS) <+ gle * (V(ANT) - V(VSS)) + ddt(cle * (V(ANT) - V(VSS)));
 
         // ---------------------------------------------------------------------
         // Bias resistors

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from steerswitch import MeasurementError
 
@@ -143,6 +143,77 @@ def tank(matrix, omega):
     if z.real <= 0 or z.imag <= 0:
         raise MeasurementError("tank is not a lossy inductor")
     return float(z.imag / omega), float(z.real)
+
+
+# Largest relative error of the fitted inductor branch over the band.
+INDUCTOR_FIT_TOLERANCE = 1e-3
+
+
+def inductor_admittance(frequency, inductance, resistance, conductance, capacitance):
+    """Admittance of the model's shunt inductor branch: series L and R, shunt G and C."""
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    return 1 / (resistance + 1j * omega * inductance) + conductance + 1j * omega * capacitance
+
+
+def shunt_inductor(frequency, admittance, dc_resistance):
+    """Series inductance (H) and resistance (ohm), shunt conductance (S) and capacitance (F) of
+    an inductor to ground, and the largest relative error of the fit over the band.
+
+    `admittance` is the one-port admittance over the band. The series resistance
+    in parallel with the shunt conductance gives `dc_resistance`. For a trial
+    inductance the shunt terms are linear, so they come from least squares, and
+    the inductance is the one that leaves the smallest residue. The shunt
+    capacitance and the series inductance are told apart by how the susceptance
+    moves over the band.
+    """
+    frequency = np.asarray(frequency, float)
+    y = np.asarray(admittance, complex)
+    if frequency.ndim != 1 or y.shape != frequency.shape or len(frequency) < 3:
+        raise MeasurementError("the inductor fit needs the admittance at three frequencies or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(y))):
+        raise MeasurementError("the inductor's admittance holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the inductor's frequencies do not rise from above zero")
+    if not (math.isfinite(dc_resistance) and dc_resistance > 0):
+        raise MeasurementError("the inductor's DC resistance is not positive")
+    if np.any(y == 0):
+        raise MeasurementError("the inductor passes no current")
+    z = 1 / y
+    if np.any(z.imag <= 0):
+        raise MeasurementError("the one-port is not inductive over the band")
+
+    omega = 2 * np.pi * frequency
+    columns = np.vstack([np.concatenate([np.ones_like(omega), np.zeros_like(omega)]),
+                         np.concatenate([np.zeros_like(omega), omega])]).T
+    scale = np.concatenate([np.abs(y), np.abs(y)])
+
+    def shunt(inductance):
+        resistance = dc_resistance
+        for _ in range(4):
+            rest = y - 1 / (resistance + 1j * omega * inductance)
+            target = np.concatenate([rest.real, rest.imag])
+            terms, *_ = np.linalg.lstsq(columns / scale[:, None], target / scale, rcond=None)
+            resistance = 1 / (1 / dc_resistance - terms[0]) if terms[0] * dc_resistance < 0.5 \
+                else dc_resistance
+        return resistance, terms, float(np.linalg.norm((columns @ terms - target) / scale))
+
+    centre = len(omega) // 2
+    apparent = z[centre].imag / omega[centre]
+    low, high = 0.2 * apparent, 1.5 * apparent
+    found = minimize_scalar(lambda value: shunt(value)[2], bounds=(low, high), method="bounded",
+                            options={"xatol": 1e-9 * apparent, "maxiter": 500})
+    inductance = float(found.x)
+    if not low * 1.001 < inductance < high * 0.999:
+        raise MeasurementError("the inductor fit ends at the edge of its search")
+    resistance, (conductance, capacitance), _ = shunt(inductance)
+    if not (0 < conductance < 0.5 / dc_resistance) or capacitance < 0:
+        raise MeasurementError(f"the inductor fit gives a shunt of {conductance:.3g} S and "
+                               f"{capacitance:.3g} F, which is not a passive branch")
+    fitted = inductor_admittance(frequency, inductance, resistance, conductance, capacitance)
+    error = float(np.max(np.abs(fitted - y) / np.abs(y)))
+    if error > INDUCTOR_FIT_TOLERANCE:
+        raise MeasurementError(f"the inductor branch misses its run by {error:.2e} of the admittance")
+    return inductance, float(resistance), float(conductance), float(capacitance), error
 
 
 def wiring(capacitors, net_names, grounds, known):
