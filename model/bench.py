@@ -637,17 +637,21 @@ def check_reciprocal(found, prefix):
     return worst
 
 
-def networks(folder, prefix):
+def networks(folder, prefix, model):
+    """Loss and isolation over the band. The transistors must route each mode as
+    the pins select it, or the bench is wrong; a model that routes wrongly is
+    what the figures are there to show."""
     found = {}
     for mode in ("tx", "rx"):
         network = from_wrdata(Path(folder) / f"{prefix}_sp_{mode}.txt", PORTS)
         found[mode] = network
     if not np.array_equal(found["tx"].frequency.f, found["rx"].frequency.f):
         raise MeasurementError(f"{prefix}: the TX-mode and RX-mode sweeps differ in frequency")
-    if prefix != "ip":
+    if model:
         check_reciprocal(found, prefix)
-    sparams.check_selected(found["tx"], "TX", ("ANT", "TX"), [("RX", "TX"), ("RX", "ANT")])
-    sparams.check_selected(found["rx"], "RX", ("RX", "ANT"), [("RX", "TX"), ("ANT", "TX")])
+    else:
+        sparams.check_selected(found["tx"], "TX", ("ANT", "TX"), [("RX", "TX"), ("RX", "ANT")])
+        sparams.check_selected(found["rx"], "RX", ("RX", "ANT"), [("RX", "TX"), ("ANT", "TX")])
     return {
         "tx_il": -sparams.transmission_db(found["tx"], "ANT", "TX"),
         "rx_il": -sparams.transmission_db(found["rx"], "RX", "ANT"),
@@ -823,8 +827,8 @@ def main():
         transistor_runs(runner, cells, vdd, vdd18)
         model_runs(runner, values, vdd, vdd18)
 
-        model, frequency = networks(folder, "model")
-        transistors, reference = networks(folder, "ip")
+        model, frequency = networks(folder, "model", model=True)
+        transistors, reference = networks(folder, "ip", model=False)
         figures = band_errors(model, transistors, frequency, reference)
         model_drop, _ = gain_drops(folder, "model")
         transistor_drop, _ = gain_drops(folder, "ip")

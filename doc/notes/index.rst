@@ -45,6 +45,8 @@ The notes are listed in the following table.
      - Model channel without compression
    * - model-openvaf-function.rst
      - Model channel linearised wrongly by a shared function
+   * - model-openvaf-reactive.rst
+     - Model compiled asymmetric by OpenVAF
    * - model-replica-capacitance.rst
      - Model replica states oscillating after RX to TX
    * - powerup-current-window.rst

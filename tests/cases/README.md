@@ -12,3 +12,4 @@ at the revision that added them, trimmed where the table says so.
 | route_drc_one.rpt | ORFS detailed-route report of a run with txen and rxen placed 0.2 um apart on met3 |
 | route_metrics_one.json | the detailed-route violation counts of that run, six of its metrics kept |
 | routed_cells.txt | cell dump of flow/decode/sta.tcl, base run, fillers and all but two taps cut |
+| model/le_op_raw.txt, model/le_ac_raw.txt | ngspice 45 block run of Le as model/bench.py writes it (the kit's ind_05_125 card and rle_hot at 27 °C), with 11 band points in place of 168 |
