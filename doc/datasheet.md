@@ -244,6 +244,17 @@ The model's agreement with the whole IP on transistors over the band is given in
 | TX-mode isolation | 0.005 | 0.008 | 0.016 | dB |
 | RX-mode isolation | 0.12 | 0.14 | 0.21 | dB |
 
+Le is a branch of its own from ANT to VSS, a series inductance and resistance with a shunt loss and
+capacitance. Its values come from a block run of the kit's inductor card with its resistance rise
+above 27 °C, as the top level instantiates it, at DC and over the band at the corner's temperature,
+never from the whole IP. The project rows model_rx_loss (RX-mode loss within 0.3 dB) and
+model_isolation (the larger isolation error within 1.0 dB) hold the RX side of the model. With Le,
+the largest errors over the band and the five corners are 0.0022 dB on TX-mode loss, 0.0037 dB on
+RX-mode loss, 0.076 dB on TX-mode isolation and 0.164 dB on RX-mode isolation (`signoff sim
+signoff/steerswitch.toml model --corner C -j 1` at each corner, revision REV, extracted core). The
+table above predates Le. Its model source, compiled by the OpenVAF on the build machine, gives an
+S-matrix that is not symmetric (doc/notes/model-openvaf-reactive.rst).
+
 The model's gain drop at 18 and 24 dBm is within 0.002 dB of the transistors' at every corner
 (0.0161 against 0.0157 dB at 24 dBm, tt), its worst settling is 0.45 µs at ss_hot against
 0.45 µs on transistors, and it shows no overlap of the series switches on short pin pulses. It
