@@ -2,7 +2,7 @@ Model compiled asymmetric by OpenVAF
 ====================================
 
 With Le first written into model/steerswitch.va as a series R and L, a shunt capacitance and a
-shunt loss behind its own blocking capacitor, the model bench
+shunt loss behind its own blocking capacitor (a working tree on revision ef3df7b), the model bench
 (`signoff sim signoff/steerswitch.toml model --corner tt -j 1`, extracted core) read 0.698 dB of
 TX-mode isolation error, against 0.008 dB at tt before Le. Network arithmetic on the model's own
 S-parameters showed that the Le branch added exactly its own admittance at ANT. The rest of the
@@ -40,5 +40,6 @@ arithmetic. The model bench now fails when the model's S-matrix in either mode i
 more than 1e-6, so a rebuild that OpenVAF gets wrong stops the bench.
 
 With the fix the model reads at tt 0.0022 dB of TX-mode loss error, 0.0016 dB of RX-mode loss
-error and 0.063 and 0.087 dB of TX-mode and RX-mode isolation error. The agreement figures that
+error and 0.063 and 0.087 dB of TX-mode and RX-mode isolation error (same command, revision
+40a8443). The agreement figures that
 the datasheet gave before Le came from an asymmetric build.

@@ -251,7 +251,7 @@ never from the whole IP. The project rows model_rx_loss (RX-mode loss within 0.3
 model_isolation (the larger isolation error within 1.0 dB) hold the RX side of the model. With Le,
 the largest errors over the band and the five corners are 0.0022 dB on TX-mode loss, 0.0037 dB on
 RX-mode loss, 0.076 dB on TX-mode isolation and 0.164 dB on RX-mode isolation (`signoff sim
-signoff/steerswitch.toml model --corner C -j 1` at each corner, revision REV, extracted core). The
+signoff/steerswitch.toml model --corner C -j 1` at each corner, revision 40a8443, extracted core). The
 table above predates Le. Its model source, compiled by the OpenVAF on the build machine, gives an
 S-matrix that is not symmetric (doc/notes/model-openvaf-reactive.rst).
 
