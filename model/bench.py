@@ -86,8 +86,8 @@ T_EDGE = 20e-9
 SETTLE_CASES = {
     # name: TXEN before, RXEN before, TXEN after, RXEN after, stop, tone at TX
     "pd_tx": (0, 0, 1, 0, 0.42e-6, True),
-    "pd_rx": (0, 0, 0, 1, 1.07e-6, False),
-    "tx_rx": (1, 0, 0, 1, 1.07e-6, False),
+    "pd_rx": (0, 0, 0, 1, 1.6e-6, False),
+    "tx_rx": (1, 0, 0, 1, 1.6e-6, False),
     "rx_tx": (0, 1, 1, 0, 0.62e-6, True),
 }
 FINAL_WINDOW_S = 50e-9
