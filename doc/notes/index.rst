@@ -41,6 +41,8 @@ The notes are listed in the following table.
      - Third harmonic that moves with reltol
    * - kit-dnw-diode-rs.rst
      - Deep n-well diodes stall every transient
+   * - le-second-harmonic.rst
+     - Second harmonic raised by Le
    * - model-capacitance-blend.rst
      - Model capacitance blend rectifying the gate ripple
    * - model-channel-form.rst
