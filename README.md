@@ -7,12 +7,14 @@ Electromagnetics Research Letters, vol. 66, 2017, sections 2.1 to 2.3). The TX s
 in its own deep n-well with gate, p-well and deep n-well hung off high-value poly resistors, and
 an inductor across it resonates its off capacitance in RX mode. The RX series device has its
 drain and source biased to the 3.3 V control level behind MIM blocking capacitors, so the
-antenna swing cannot turn it on. Controls of 3.3 V are made from two 1.8 V pins.
+antenna swing cannot turn it on. Controls of 3.3 V are made from two 1.8 V pins. The kit's 6.7 nH
+inductor Le from ANT to VSS carries a discharge at the antenna pad to ground and cancels the
+capacitive susceptance that ANT shows in both modes.
 
 ## 1. Block diagram
 
 ```
- TX o----+---[ tx_switch: M1 in DNW, Rg1 Rb1 Rd1 ]---+----o ANT
+ TX o----+---[ tx_switch: M1 in DNW, Rg1 Rb1 Rd1 ]---+----o ANT ---[ Le, ind_05_125 ]--- VSS
          +--------------[ tank_ind: Ld, Q 10 ]-------+      |
  RX o--+--[C2]--+--[ rx_switch: M2 in DNW, Rg2 Rb2 Rd2 ]--+--[C1]--+
        |       Rs2 ------------- VBRX --------------- Rs1
@@ -26,7 +28,8 @@ The switch core (sw_core) holds the three switches and is drawn by scripts/draw_
 brings out the p-well and deep n-well nets of M1 and M2, because Magic extracts the wells as
 fixed capacitors and no junction device, and well_junctions adds the junctions' DC terms and the
 rest of their capacitance one level up. The tank inductor is a lumped model of 11.75 nH with a Q
-of 10 and is never drawn. The control chain is not drawn, and its runs to the core and the RF
+of 10 and is never drawn. Le is the kit's own inductor card, placed at the top level and not
+drawn, because the kit ships no layout of it and Magic extracts no inductance. The control chain is not drawn, and its runs to the core and the RF
 runs from the core to the pads stay estimated wire loads in ip/steerswitch.spice.
 
 The drawn core measures 251 x 144 um (36,343 um2). The picture below is written by
