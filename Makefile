@@ -8,13 +8,13 @@ CONFIG  := signoff/steerswitch.toml
 CONFIGS := signoff/sw_core.toml signoff/steerswitch.toml
 CORNER  ?= tt
 SAMPLES ?= 0
-BENCHES := model sparams compression settling turnaround interlock_wait function powerup devtable junction
+BENCHES := model sparams compression settling turnaround interlock_wait function powerup devtable junction hbm cdm
 LOGIC   := logic_tb logic_flow
 
 export TMPDIR := /tmp
 
 .PHONY: all venv decode decode-update osdi layout layout-update test signoff check budget crossings \
-        datasheet schematic records $(BENCHES) $(LOGIC) clean
+        datasheet schematic records esd_clamp $(BENCHES) $(LOGIC) clean
 
 all: venv decode osdi layout
 
@@ -100,6 +100,11 @@ schematic: all
 # 2 to 3 GHz records at the five corners, outside CI; doc/records
 records: all
 	$(PYTHON) scripts/records.py
+
+# Secondary clamp at ANT, string lengths at 21 dBm and discharges with and
+# without it, outside CI; doc/records/esd_clamp.md
+esd_clamp: all
+	$(PYTHON) scripts/esd_clamp.py
 
 # One bench at one corner on one thread: make settling CORNER=ss_cold
 $(BENCHES): all
