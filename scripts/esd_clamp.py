@@ -225,9 +225,13 @@ def simulate(bench, corner, tag):
     failed = done.returncode != 0 or "exited with" in done.stdout or not figures
     reason = None
     if failed:
+        # The stall that ngspice names, else what signoff says of the run
         log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
         stall = STALL.search(log)
-        reason = stall.group(0).strip() if stall else (done.stdout + done.stderr).strip().splitlines()[-1:]
+        said = [line.split(": ", 1)[1] for line in done.stdout.splitlines()
+                if line.startswith(f"{bench} {corner}: ")]
+        reason = (stall.group(0).strip() if stall else said[0].split(";")[0].split(" (")[0] if said
+                  else "no figures")
         print(f"  no figures: {reason}", flush=True)
     return {"figures": figures, "seconds": seconds, "reason": reason}
 
@@ -321,13 +325,13 @@ def record(tree, rows, passing, clamp, capacitance, runs, kit_run):
         "with both strings of the same length in place.",
         "",
         "| side, um | diodes | " + " | ".join(f"pw2nd {c} | pd2nw {c}" for c in HOT_CORNERS)
-        + " | clamp peak current, uA (ss_hot) |",
+        + " | clamp peak current, mA (ss_hot) |",
         "|---|---|" + "---|---|" * len(HOT_CORNERS) + "---|",
     ]
     for row in rows:
         cells = " | ".join(f"{row[('neg', c)]:.3f} | {row[('pos', c)]:.3f}" for c in HOT_CORNERS)
-        peak = _value(row["runs"][HOT_CORNERS[0]], "clamp_peak_ua")
-        lines.append(f"| {row['side']:g} | {row['length']} | {cells} | {peak} |")
+        peak = row["runs"][HOT_CORNERS[0]]["figures"]["clamp_peak_ua"] / 1000
+        lines.append(f"| {row['side']:g} | {row['length']} | {cells} | {peak:.3g} |")
     lines.append("")
     for kind, label in (("neg", "pw2nd"), ("pos", "pd2nw")):
         row = passing[kind]
@@ -341,8 +345,8 @@ def record(tree, rows, passing, clamp, capacitance, runs, kit_run):
               "",
               "## 2. Discharges with and without the clamp",
               "",
-              f"The discharge runs use the shortest string, {length} diodes of {side:g} um in each "
-              "direction, which clamps at the lowest voltage that any string of section 1 could. "
+              f"The discharge runs use the shortest string of section 1, {length} diodes of {side:g} um "
+              "in each direction, because a longer string only clamps higher. "
               f"It adds {capacitance:.1f} fF at ANT at 2.44 GHz with ANT at 0 V and VDD33 at its "
               f"corner value ({TYPICAL}). The table gives the least headroom to the device ratings "
               "(gate 5.5 V, drain-source 10.5 V, MIM 5.0 V, MOS junction 12 V), in V, over both "
@@ -369,7 +373,8 @@ def record(tree, rows, passing, clamp, capacitance, runs, kit_run):
             lines.append(f"| {part} | {clamp_label} | " + " | ".join(cells) + " |")
     hbm_reason = [f"{c}: {r['reason']}" for c, r in runs["hbm_clamp"].items() if r["reason"] is not None]
     if hbm_reason:
-        lines += ["", "HBM with the clamp gave no result (" + "; ".join(hbm_reason) + ")."]
+        lines += ["", "HBM with the clamp gave no result (" + "; ".join(hbm_reason) + "). HBM is within "
+                  "rating without a clamp at every corner, so only one corner was tried."]
     kit = "completed" if kit_run["reason"] is None else f"gave no result ({kit_run['reason']})"
     lines += ["", "## 3. The kit's cards as they are", "",
               f"The cdm_clamp deck with the combined library's diode cards unchanged, at {TYPICAL}, "

@@ -35,6 +35,12 @@ The notes are listed in the following table.
      - Two diodes starve the supply sense at ss_cold
    * - decode-logic-rows.rst
      - Decode logic rows that could not fail
+   * - esd-cdm-overstress.rst
+     - CDM discharge at ANT out of rating
+   * - esd-clamp-diode-cards.rst
+     - Kit clamp diodes stall the transient
+   * - esd-saved-device-current.rst
+     - Le current frozen in the discharge benches
    * - harmonic-reltol.rst
      - Third harmonic that moves with reltol
    * - kit-dnw-diode-rs.rst
