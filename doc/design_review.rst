@@ -9,7 +9,9 @@ The plan was reviewed against the requirements before design work started (R1 to
 cases was raised on the same plan while the first circuit was built (S1 and S2), and a second
 round (R10 to R17) read the landed circuit, its waveforms and the layout plan. A third round (R18
 to R21) read the plan of the model, the logic checks and the datasheet against the core as
-drawn. Each finding below
+drawn. A fourth round (R22 to R25) read the plan of the antenna's discharge path and match
+against the landed design. R26 belongs to the drawn control chain, which is not built yet.
+Each finding below
 has a failing case, the fix taken and the test or run that covers it. Rows marked *open* name
 what is still unmet. The figures in the failing cases of R10 to R17 come from the
 review's own probe runs or from `signoff sim` runs on the schematic before each fix. The figures
@@ -239,3 +241,42 @@ results table names.
      - Benches logic_tb and logic_flow, the tightened run in doc/notes/decode-logic-rows.rst
        (setup -0.788 ns, hold -0.065 ns), faults decode_rxen_priority (logic_bench) and
        decode_supply_name (logic_reset), tests/test_flow.py and tests/test_logic.py.
+   * - R22
+     - high
+     - A +-2 kV HBM row judged with the IP powered in TX mode cannot pass. The gates relax to their
+       bias through Rg Cg within the 100 ns plateau (about 4.4 V at ANT from 1.33 A in Le), so M1's
+       \|Vgs\| and M2's \|Vgd\| pass 5.5 V whatever clamp stays off at +-3.55 V. Le's card has no
+       temperature term.
+     - hbm_device_stress judges the unpowered IP, as JS-001 defines the test. The powered TX-mode
+       case, the peaks at TX and RX and +-4 kV are printed. rle_hot adds the top metal's rise to
+       Le above 27 C (4.2 ohm at 85 C).
+     - hbm bench (its network into a short first: 1.34 A, 5.3 ns rise, 142.5 ns decay) and
+       hbm_device_stress at every corner. Powered, the bench reads 6.2 to 7.3 V of gate stress,
+       printed only. The slip of fault le_on_tx_port, run on the hbm bench at revision 59353f6
+       outside CI, read a headroom of -16.1 V at tt.
+   * - R23
+     - medium
+     - The fallback clamp as first named conducts on negative peaks: a pd2nw diode with its n-well
+       at ANT is a diode from the substrate, and pw2nd diodes outside deep n-well share the
+       substrate. The RF ESD diodes are outside the kit's library call and Magic's extraction.
+     - A clamp of plain kit diodes (pw2nd_11v0 each in its own deep n-well, pd2nw_11v0 with no
+       well at ANT) was studied on the bench. No string length keeps its first diode under 0.45 V
+       at 21 dBm and 85 C, and the shortest string leaves CDM at 250 V out of rating, so no clamp
+       is drawn.
+     - `make esd_clamp` (outside CI), doc/records/esd_clamp.md, doc/notes/esd-cdm-overstress.rst.
+   * - R24
+     - medium
+     - A return-loss row over every port in both modes can never pass: the shunted RX port in TX
+       mode and the TX port facing the tank in RX mode reflect most of their power.
+     - return_loss holds the through ports (ANT and TX in TX mode, ANT and RX in RX mode) at
+       10 dB over the band. The off ports are printed and given in the datasheet.
+     - sparams bench and return_loss at every corner; fault le_on_tx_port (return loss 8.2 dB at
+       ss_hot); tests/test_sparams.py.
+   * - R25
+     - medium
+     - The plan had no charged-device case. A few picofarads through about 1 ohm and 1 nH at ANT
+       give amperes within a nanosecond, faster than Le can carry.
+     - cdm bench at 250 and 500 V of either sign, its network checked against its RLC solution.
+       *Open*: every device leaves its rating at 250 V at every corner, and no clamp of kit diodes
+       brings it back, so the case stands in signoff/pending.
+     - cdm bench at every corner (printed), doc/notes/esd-cdm-overstress.rst.
