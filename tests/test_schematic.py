@@ -10,7 +10,7 @@ def test_benches_that_carry_a_row():
     corners, benches, unbuilt = schematic.plan(Path("signoff/steerswitch.toml"))
     assert corners == ["tt", "ss_hot", "ss_cold", "fs_cold", "ff_hot"]
     assert benches == ["sparams", "compression", "settling", "turnaround", "function", "powerup", "model",
-                       "junction", "hbm"]
+                       "junction", "hbm", "cdm"]
     assert "interlock_wait" not in benches and "devtable" not in benches
     assert "logic_tb" not in benches and "logic_flow" not in benches
     assert unbuilt == []
