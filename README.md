@@ -39,71 +39,78 @@ scripts/draw_core.py (`make layout-update`).
 
 ## 2. Results
 
-The table below gives every row of the specification at tt and at the worst corner, on the
-schematic core and on the extracted core of the same revision, so the two columns differ by the
-layout alone. The extracted figures come from `signoff run signoff/steerswitch.toml`, run by
-`.ci/run` on a clean clone of revision 2b5bd70 at the five corners tt, ss_hot, ss_cold,
-fs_cold and ff_hot. Every bench there simulates the switch core extracted from its layout by
-Magic (capacitance only) with the lumped tank and the control chain as its schematic. The
-schematic figures come from `make schematic` at revision 0f6b669, whose circuits, decks and
-model are those of 2b5bd70. The datasheet, doc/datasheet.md, gives minimum, typical and
-maximum of these and of the other figures a user needs.
+The table below gives every row of the specification at tt and at the worst corner on the
+extracted core. The figures come from `signoff run signoff/steerswitch.toml`, run by `.ci/run` on
+a clean clone of revision ba33e6a at the five corners tt, ss_hot, ss_cold, fs_cold and ff_hot.
+Every bench there simulates the switch core extracted from its layout by Magic (capacitance only)
+with the lumped tank, Le and the control chain as their schematics. `make schematic` was not run
+at this revision, so no schematic column is given. The datasheet, doc/datasheet.md, gives
+minimum, typical and maximum of these and of the other figures a user needs.
 
-| row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst (corner) |
-|---|---|---|---|---|---|
-| TX-mode insertion loss, 2.44 GHz | ≤ 1.8 dB | 0.37 dB | 0.45 dB | 0.60 dB | 0.69 dB (ss_hot) |
-| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.72 dB | 0.81 dB | 1.25 dB | 1.36 dB (ss_hot) |
-| TX-to-RX isolation, TX mode | ≥ 25 dB | 35.8 dB | 33.3 dB | 33.6 dB | 31.2 dB (ss_hot) |
-| TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 35.8 dB | 33.3 dB | 33.6 dB | 31.2 dB (ss_hot) |
-| TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 24.3 dB | 24.3 dB | 32.1 dB | 32.1 dB (tt) |
-| TX-mode input P1dB | ≥ 21 dBm, stretch ≥ 24 | ≥ 24 dBm | ≥ 24 dBm | ≥ 24 dBm | ≥ 24 dBm (every corner) |
-| settling to 0.1 dB | ≤ 1 µs | 0.31 µs | 0.44 µs | 0.32 µs | 0.45 µs (ss_hot) |
-| static current, both supplies, tt | ≤ 1 µA | 0.0043 µA | | 0.0036 µA | |
-| function over the pin sequence, tt | ≥ 0 dB | 2.27 dB | | 1.73 dB | |
-| function over the pin sequence | ≥ 0 dB | 2.27 dB | 2.16 dB | 1.73 dB | 1.59 dB (ss_hot) |
-| controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V | 0.33 V | 0.30 V (ss_hot) |
-| as above, 10 mismatch samples at tt | ≥ 0 V | 0.330 V | | 0.330 V | |
-| Verilog-A model against transistors, TX-mode loss over the band | ≤ 0.3 dB | 0.0024 dB | 0.0039 dB | 0.0029 dB | 0.0041 dB (ss_cold) |
-| decode testbench, failures and unknown outputs | 0 | | | 0 and 0 | |
-| routed decode, violations, setup and hold slack | 0, ≥ 0 ns | | | 0, 0.51 ns, 0.035 ns | |
+| row | limit | extracted, tt | extracted, worst (corner) |
+|---|---|---|---|
+| TX-mode insertion loss, 2.44 GHz | ≤ 1.8 dB | 0.50 dB | 0.60 dB (ss_hot) |
+| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.86 dB | 0.98 dB (ss_hot) |
+| TX-to-RX isolation, TX mode | ≥ 25 dB | 32.7 dB | 30.3 dB (ss_hot) |
+| TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 32.7 dB | 30.3 dB (ss_hot) |
+| TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 31.8 dB | 31.8 dB (tt) |
+| TX-mode input P1dB | ≥ 21 dBm, stretch ≥ 24 | ≥ 24 dBm | ≥ 24 dBm (every corner) |
+| settling to 0.1 dB | ≤ 1 µs | 0.41 µs | 0.60 µs (ss_hot) |
+| static current, both supplies, tt | ≤ 1 µA | 0.0046 µA | |
+| function over the pin sequence, tt | ≥ 0 dB | 2.10 dB | |
+| function over the pin sequence | ≥ 0 dB | 2.10 dB | 1.92 dB (ss_hot) |
+| controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V (ss_hot) |
+| as above, 10 mismatch samples at tt | ≥ 0 V | 0.330 V | |
+| Verilog-A model against transistors, TX-mode loss over the band | ≤ 0.3 dB | 0.0018 dB | 0.0018 dB (tt) |
+| decode testbench, failures and unknown outputs | 0 | 0 and 0 | |
+| routed decode, violations, setup and hold slack | 0, ≥ 0 ns | 0, 0.51 ns, 0.035 ns | |
 
 P1dB is a stated lower bound. The sweep ends at 24 dBm, where the gain has dropped by at most
-0.033 dB on the extracted core (ss_hot). The extracted core alone drops 0.20 dB at 30 dBm (tt,
-doc/records/compression.md), so P1dB lies above 30 dBm. The tank is tuned for the extracted core,
-whose TX and ANT strips add 65 fF across M1, so on the schematic core it is detuned and RX-mode
-isolation reads 24.3 dB. The logic rows have no schematic column, because they simulate the RTL,
-the gate-level netlist and the routed decode, and their slacks are the worst of the slow and fast
-Liberty with a 5 % derate.
+0.034 dB (ss_hot). The extracted core alone drops 0.20 dB at 30 dBm (tt, doc/records/compression.md,
+recorded before Le), so P1dB lies above 30 dBm. The logic rows simulate the RTL, the gate-level
+netlist and the routed decode, and their slacks are the worst of the slow and fast Liberty with a
+5 % derate.
 
-The project adds rows of its own, all met on the extracted core at every corner, with the worst
-figure given in the table below.
+The project adds rows of its own. Every one is met at every corner except the two open rows at
+the end, which stand in signoff/pending. The worst figure of each is given in the table below.
 
 | project row | limit | extracted, worst (corner) |
 |---|---|---|
-| rated_gate_stress, peak \|Vgs\|, \|Vgd\| of M1 to M3 at 18 dBm | ≤ 5.5 V | 4.78 V (fs_cold) |
-| rated_drain_stress, peak \|Vds\| at 18 dBm | ≤ 10.5 V | 2.24 V (ss_cold) |
-| vdd18_absent_powerdown, controls in power-down while VDD18 is absent | ≥ 0 V | 0.30 V (ss_cold) |
-| turnaround_overshoot, RX peak over its settled level, TX to RX at 18 dBm | ≤ 1 dB | 0.086 dB (ss_hot) |
+| rated_gate_stress, peak \|Vgs\|, \|Vgd\| of M1 to M3 at 18 dBm | ≤ 5.5 V | 4.80 V (fs_cold) |
+| rated_drain_stress, peak \|Vds\| at 18 dBm | ≤ 10.5 V | 2.26 V (ss_cold) |
+| vdd18_absent_powerdown, controls in power-down while VDD18 is absent | ≥ 0 V | 0.30 V (ss_hot) |
+| turnaround_overshoot, RX peak over its settled level, TX to RX at 18 dBm | ≤ 1 dB | 0.23 dB (ss_hot) |
 | series_overlap, time M1 and M2 conduct together on short pin pulses | ≤ 0 ns | 0 ns (every corner) |
 | series_overlap_mismatch, as above over 10 samples at tt | ≤ 0 ns | 0 ns |
 | well_junction_dc, mean current of one well junction card under a 2.5 V sine | ≤ 10 nA | 0.41 nA (ss_hot) |
-| rf_supply_current, VDD33 current in TX mode with 18 dBm at TX | ≤ 1 µA | 0.11 µA (ff_hot) |
-| rf_port_dc, settled DC on ANT, TX and RX, every pin state and supply order | ≤ 1 mV | 7.0e-6 mV (tt) |
+| rf_supply_current, VDD33 current in TX mode with 18 dBm at TX | ≤ 1 µA | 0.043 µA (ff_hot) |
+| rf_port_dc, settled DC on ANT, TX and RX, every pin state and supply order | ≤ 1 mV | 2.9e-6 mV (fs_cold) |
+| return_loss, through ports over the band | ≥ 10 dB | 13.2 dB (ff_hot) |
+| tx_loss_goal, TX-mode loss over the band | ≤ 0.6 dB | 0.598 dB (ss_hot) |
+| rx_loss_goal, RX-mode loss over the band | ≤ 1.0 dB | 0.987 dB (ss_hot) |
+| isolation_goal, smaller isolation of both modes over the band | ≥ 30 dB | 30.17 dB (ss_hot) |
+| hbm_device_stress, headroom to every rating, ±2 kV HBM at ANT, unpowered | ≥ 0 V | 2.06 V (ff_hot) |
+| model_rx_loss, model against transistors, RX-mode loss over the band | ≤ 0.3 dB | 0.0022 dB (ss_cold) |
+| model_isolation, model against transistors, either isolation over the band | ≤ 1.0 dB | 0.17 dB (ss_hot) |
+| harmonics, larger of H2 and H3 at ANT, 18 dBm at TX (open) | ≤ −60 dBc | −59.75 dBc (ss_hot) |
+| cdm_device_stress, headroom to every rating, 250 V CDM at ANT, unpowered (open) | ≥ 0 V | −10.4 V (fs_cold) |
 
-At 21 dBm, the absolute maximum input, the gate stress reaches 5.27 V (fs_cold). The drawn core
-passes its own configuration, signoff/sw_core.toml, with SIGNOFF PASS: KLayout and Magic DRC,
-netgen LVS, and the TX-mode loss of the extracted core alone (0.47 dB at tt, 0.56 dB at ss_hot,
-against 1.8 dB). The crossings of the specification's ranges are in doc/crossings.rst.
+At 21 dBm, the absolute maximum input, the gate stress reaches 5.29 V (fs_cold), which also
+stands across Cbal, a MIM rated 5.0 V. The drawn core passes its own configuration,
+signoff/sw_core.toml, with SIGNOFF PASS: KLayout and Magic DRC, netgen LVS, and the TX-mode loss
+of the extracted core alone (0.49 dB at tt, 0.58 dB at ss_hot, against 1.8 dB). The crossings of
+the specification's ranges are in doc/crossings.rst; they were run before Le.
 
-The model's parameters come from block runs of the extracted core's devices, well cards, tank and
-control chain at each corner, never from the whole IP (section 10 of the datasheet). Its gain drop
-agrees with the extracted core alone within 0.01 dB up to 28 dBm at tt and ss_hot, so its records
-above 28 dBm are extrapolations.
+Le costs about 0.16 dB in TX mode and 0.23 dB in RX mode at ss_hot as a shunt loss, but removes
+most of the mismatch at ANT, and M2 at 22 groups with Rs at 15 kohm brings the losses under the
+goals of 0.6 and 1.0 dB (doc/notes/antenna-match-retune.rst). With Le the second harmonic at ANT
+rises by about 5 dB and misses −60 dBc at ss_hot by 0.25 dB (doc/notes/le-second-harmonic.rst).
+Le carries a ±2 kV human-body discharge with every device within its rating, but a charged-device
+discharge rises too fast for it, and no clamp of the kit's plain diodes brings that case into
+rating (doc/notes/esd-cdm-overstress.rst, doc/records/esd_clamp.md).
 
-The plan's targets of 1.20 dB RX loss and 32 dB TX isolation are not met on the extracted core
-(1.36 dB and 31.2 dB at ss_hot). The RX loss is mostly mismatch from the series blocking
-capacitors and the shunt wiring at the drain, source and RX nodes, and no size trade reaches the
-target without taking TX isolation under its limit (doc/notes/rx-match-trade.rst).
+The model's parameters come from block runs of the extracted core's devices, well cards, tank, Le
+and control chain at each corner, never from the whole IP (section 10 of the datasheet).
 
 ## 3. Quick start
 
@@ -133,6 +140,7 @@ The targets in the table below run outside CI.
 | `make budget` | the loss, isolation, time-constant and interlock-wait budget of model/budget.py, checked against the sparams bench | printed |
 | `make crossings` | the crossing corners of doc/crossings.rst | build/crossings |
 | `make layout-update` | the layout picture | doc/sw_core_layout.png |
+| `make esd_clamp` | the secondary clamp at ANT at 21 dBm and under HBM and CDM, with and without it | doc/records/esd_clamp.md |
 
 ## 4. Pins and modes
 
@@ -186,12 +194,15 @@ of each configuration and signoff/pending.
 
 Every row of the specification is built and met: the analog rows on the extracted core at every
 corner, the model's agreement at every corner, and the logic rows by the decode's testbench and
-routed flow. signoff/pending is empty. Five planted faults stand, each caught in the sign-off run:
-two in circuits (m1_replica_diode_reversed by series_overlap, vgtx_driver_on_vdd18 by
-model_agreement), one in the layout (cbal_missing_via2 by LVS) and two in the logic
-(decode_rxen_priority by logic_bench, decode_supply_name by logic_reset). The design review is
-recorded in doc/design_review.rst, and each design failure met so far has a note in doc/notes
-(listed in doc/notes/index.rst). The datasheet is doc/datasheet.md.
+routed flow. The antenna's discharge path and match are built, and two of their project rows are
+open in signoff/pending: harmonics (−59.75 dBc at ss_hot against −60 dBc) and cdm_device_stress
+(every device out of rating at 250 V CDM). Six planted faults stand, each caught in the sign-off
+run: three in circuits (m1_replica_diode_reversed by series_overlap, vgtx_driver_on_vdd18 by
+model_agreement, le_on_tx_port by return_loss), one in the layout (cbal_missing_via2 by LVS) and
+two in the logic (decode_rxen_priority by logic_bench, decode_supply_name by logic_reset). The
+control chain is not drawn yet. The design review is recorded in doc/design_review.rst, and each
+design failure met so far has a note in doc/notes (listed in doc/notes/index.rst). The datasheet
+is doc/datasheet.md.
 
 The kit's deep n-well diode cards do not converge in ngspice 45 and pump DC under a large swing,
 so the switch uses project cards with the kit's DC parameters and a linear capacitor at the well

@@ -4,8 +4,8 @@
 
 steerswitch is a single-pole double-throw transmit/receive switch for the 2.400 to 2.4835 GHz
 radio of a low-power wireless microcontroller, on SKY130. It passes up to 18 dBm from the power
-amplifier to the antenna with 0.69 dB loss at the worst corner and wakes or turns around within
-0.45 µs. It draws leakage only, a few nanoamperes at the typical corner.
+amplifier to the antenna with 0.60 dB loss at the worst corner and wakes or turns around within
+0.60 µs. It draws leakage only, a few nanoamperes at the typical corner.
 
 The switch uses the asymmetrical topology with AC-floating bias of Chen and Gan, "An Asymmetrical
 Bulk CMOS Switch for 2.4 GHz Application" (Progress In Electromagnetics Research Letters,
@@ -15,15 +15,17 @@ M1 resonates its off capacitance in RX mode. The RX series switch M2 has its dra
 biased to VDD33 in TX mode behind two MIM blocking capacitors, so the antenna swing cannot turn it
 on, and the RX shunt M3 grounds the RX port in TX mode and power-down. Two 1.8 V pins select the
 mode through a static decode and two cross-coupled level shifters, and a break-before-make
-interlock drives the three 3.3 V controls.
+interlock drives the three 3.3 V controls. The kit's 6.7 nH inductor Le from ANT to VSS carries
+a discharge at the antenna pad to ground and cancels the capacitive susceptance that ANT shows
+in both modes.
 
 Every figure in this datasheet is marked as coming from the extracted layout of the switch core
 (with the lumped tank inductor and the control chain as its schematic), from the schematic core,
 or from the Verilog-A model. Unless a figure names another run, it comes from the sign-off run
 `signoff run signoff/steerswitch.toml` made by `.ci/run` on a clean clone of revision
-2b5bd70, at the five corners of section 5. The full table of that run, with every row and
-datasheet figure at minimum, typical and maximum, is doc/datasheet/characteristics.md, written by
-scripts/datasheet.py.
+ba33e6a, at the five corners of section 5. The pictures of section 6 and the full table
+doc/datasheet/characteristics.md, written by scripts/datasheet.py, are still those of the run of
+revision 2b5bd70, before Le, and were not written again.
 
 ## 2. Pins
 
@@ -31,7 +33,7 @@ The IP has eight pins.
 
 | pin | kind | description |
 |---|---|---|
-| ANT | RF | antenna, 50 Ω, no DC from the IP |
+| ANT | RF | antenna, 50 Ω, no DC from the IP, held to VSS through Le (3.55 Ω at DC) |
 | TX | RF | from the power amplifier, 50 Ω, no DC from the IP |
 | RX | RF | to the low-noise amplifier, 50 Ω, no DC from the IP |
 | TXEN | digital input, 1.8 V | selects TX mode when high |
@@ -57,7 +59,8 @@ above them may damage the g5v0d10v5 devices, whose gate rating is 5.5 V.
 
 | parameter | maximum | note |
 |---|---|---|
-| RF input at TX, TX mode | 21 dBm | peak gate-source or gate-drain voltage 5.27 V (fs_cold), extracted |
+| RF input at TX, TX mode | 21 dBm | peak gate-source or gate-drain voltage 5.29 V (fs_cold), extracted; the same voltage stands across Cbal, a MIM rated 5.0 V |
+| human-body discharge at ANT, unpowered | ±2 kV | every device within its operating rating, 2.06 V of headroom (ff_hot), extracted |
 | VDD33 | 3.6 V | highest corner supply |
 | VDD18 | 1.98 V | highest corner supply |
 | junction temperature | −40 to 85 °C | corner temperatures |
@@ -94,54 +97,60 @@ isolations are at 2.44 GHz unless the band is named, and "band" means the worst 
 
 | characteristic | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
-| TX-mode insertion loss, TX to ANT | 0.564 | 0.600 | 0.692 | ≤ 1.8 | dB | extracted |
-| TX-mode insertion loss, band | 0.574 | 0.610 | 0.703 | | dB | extracted |
-| RX-mode insertion loss, ANT to RX | 1.181 | 1.246 | 1.362 | ≤ 2.2 | dB | extracted |
-| RX-mode insertion loss, band | 1.201 | 1.266 | 1.386 | | dB | extracted |
-| TX-to-RX isolation, TX mode | 31.19 | 33.58 | 35.01 | ≥ 25, stretch ≥ 30 | dB | extracted |
-| TX-to-RX isolation, TX mode, band | 31.05 | 33.44 | 34.87 | | dB | extracted |
-| TX-to-RX isolation, RX mode | 32.14 | 32.14 | 32.81 | stretch ≥ 30 | dB | extracted |
-| TX-to-RX isolation, RX mode, band | 30.73 | 30.73 | 32.26 | | dB | extracted |
+| TX-mode insertion loss, TX to ANT | 0.454 | 0.501 | 0.596 | ≤ 1.8 | dB | extracted |
+| TX-mode insertion loss, band | 0.455 | 0.503 | 0.598 | | dB | extracted |
+| RX-mode insertion loss, ANT to RX | 0.806 | 0.862 | 0.977 | ≤ 2.2 | dB | extracted |
+| RX-mode insertion loss, band | 0.814 | 0.869 | 0.987 | | dB | extracted |
+| TX-to-RX isolation, TX mode | 30.33 | 32.72 | 34.14 | ≥ 25, stretch ≥ 30 | dB | extracted |
+| TX-to-RX isolation, TX mode, band | 30.17 | 32.56 | 33.98 | | dB | extracted |
+| TX-to-RX isolation, RX mode | 31.79 | 31.79 | 32.47 | stretch ≥ 30 | dB | extracted |
+| TX-to-RX isolation, RX mode, band | 30.39 | 30.39 | 31.86 | | dB | extracted |
 | TX-mode input P1dB | ≥ 24 | ≥ 24 | ≥ 24 | ≥ 21, stretch ≥ 24 | dBm | extracted |
-| TX-mode gain drop at 24 dBm against 12 dBm | 0.010 | 0.016 | 0.033 | | dB | extracted |
-| second harmonic at ANT, 18 dBm at TX | −68.6 | −67.1 | −65.2 | | dBc | extracted |
-| third harmonic at ANT, 18 dBm at TX | −74.7 | −72.3 | −68.6 | | dBc | extracted |
-| settling to 0.1 dB, worst of four mode changes | 0.273 | 0.321 | 0.450 | ≤ 1 | µs | extracted |
-| static current, both supplies, every mode, tt | | 0.0036 | | ≤ 1 | µA | extracted |
-| VDD33 current in TX mode, 18 dBm at TX | 0.024 | 0.041 | 0.114 | | µA | extracted |
-| peak gate voltage across any device, 18 dBm | 4.15 | 4.47 | 4.78 | ≤ 5.5 | V | extracted |
-| peak drain-source voltage of any device, 18 dBm | 2.21 | 2.23 | 2.24 | ≤ 10.5 | V | extracted |
-| model against transistors, TX-mode loss, band | 0.0020 | 0.0029 | 0.0041 | ≤ 0.3 | dB | model against extracted |
+| TX-mode gain drop at 24 dBm against 12 dBm | 0.009 | 0.016 | 0.034 | | dB | extracted |
+| second harmonic at ANT, 18 dBm at TX | −63.0 | −62.2 | −59.8 | | dBc | extracted |
+| third harmonic at ANT, 18 dBm at TX | −77.4 | −75.0 | −71.1 | | dBc | extracted |
+| settling to 0.1 dB, worst of four mode changes | 0.351 | 0.415 | 0.597 | ≤ 1 | µs | extracted |
+| static current, both supplies, every mode, tt | | 0.0046 | | ≤ 1 | µA | extracted |
+| VDD33 current in TX mode, 18 dBm at TX | 0.013 | 0.021 | 0.043 | | µA | extracted |
+| peak gate voltage across any device, 18 dBm | 4.17 | 4.49 | 4.80 | ≤ 5.5 | V | extracted |
+| peak drain-source voltage of any device, 18 dBm | 2.22 | 2.24 | 2.26 | ≤ 10.5 | V | extracted |
+| model against transistors, TX-mode loss, band | 0.0013 | 0.0018 | 0.0018 | ≤ 0.3 | dB | model against extracted |
 
 The P1dB sweep ends at 24 dBm without 1 dB of compression, so P1dB is a lower bound. The extracted
 core alone compresses by 0.20 dB at 30 dBm at tt and 0.34 dB at ss_hot (doc/records/compression.md,
-`make records`), so P1dB lies above 30 dBm, beyond the absolute maximum input. H2 is read to about
+`make records`, recorded before Le and the retune), so P1dB lies above 30 dBm, beyond the absolute maximum input. H2 is read to about
 0.3 dB and H3 to about 2 dB, because the third harmonic moves with the simulator's tolerance
-(doc/notes/harmonic-reltol.rst).
+(doc/notes/harmonic-reltol.rst). The second harmonic misses the project's −60 dBc at ss_hot by
+0.25 dB, because Le moves more of M1's series harmonic to the ANT side
+(doc/notes/le-second-harmonic.rst). At 18 dBm from the PA that is about −42.4 dBm at ANT.
 
 Return loss, worst over the band, is given for each port in each mode in the table below.
 
 | mode | port | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| TX | ANT | 11.90 | 12.16 | 12.34 | dB | extracted |
-| TX | TX | 12.44 | 12.70 | 12.94 | dB | extracted |
-| TX | RX, shunted | 2.53 | 3.18 | 4.26 | dB | extracted |
-| RX | ANT | 8.28 | 8.58 | 8.69 | dB | extracted |
-| RX | RX | 8.07 | 8.35 | 8.48 | dB | extracted |
-| RX | TX, off | 0.466 | 0.469 | 0.469 | dB | extracted |
+| TX | ANT | 31.05 | 33.55 | 36.71 | dB | extracted |
+| TX | TX | 27.25 | 29.35 | 30.67 | dB | extracted |
+| TX | RX, shunted | 2.53 | 3.18 | 4.25 | dB | extracted |
+| RX | ANT | 15.63 | 16.40 | 16.72 | dB | extracted |
+| RX | RX | 13.21 | 13.82 | 14.19 | dB | extracted |
+| RX | TX, off | 0.468 | 0.469 | 0.472 | dB | extracted |
+
+The through ports are held by the project row return_loss at 10 dB or more over the band. The
+off ports cannot be matched, because M3 shunts RX in TX mode and TX faces the tank and the open
+M1 in RX mode.
 
 The static current at tt in each state is given in the table below. Each figure is the mean of
 both supply currents over the last microsecond of a 6 µs state. The smallest reading in the run is
-−0.0013 µA, so the readings are good to about 1 nA.
+−0.0020 µA, so the readings are good to about 1 nA.
 
 | state | current | unit | source |
 |---|---|---|---|
-| power-down | 0.0028 | µA | extracted |
-| RX mode | 0.0010 | µA | extracted |
-| TX mode | 0.0036 | µA | extracted |
-| VDD33 up, VDD18 absent | 0.0018 | µA | extracted |
+| power-down | 0.0046 | µA | extracted |
+| RX mode | 0.0013 | µA | extracted |
+| TX mode | 0.0033 | µA | extracted |
+| VDD33 up, VDD18 absent | 0.0019 | µA | extracted |
 
-At ff_hot and fs_cold the static current rises to 0.043 µA, still far below the 1 µA that the
+At ff_hot the static current rises to 0.042 µA, still far below the 1 µA that the
 specification sets at tt.
 
 ## 6. Typical curves
@@ -176,15 +185,15 @@ in the table below for each mode change (extracted, 2.44 GHz tone at 0 dBm).
 | mode change | min | typ | max | unit |
 |---|---|---|---|---|
 | power-down to TX | 0.026 | 0.032 | 0.047 | µs |
-| power-down to RX | 0.175 | 0.214 | 0.334 | µs |
-| TX to RX | 0.273 | 0.321 | 0.450 | µs |
-| RX to TX | 0.097 | 0.112 | 0.135 | µs |
+| power-down to RX | 0.250 | 0.307 | 0.480 | µs |
+| TX to RX | 0.351 | 0.415 | 0.597 | µs |
+| RX to TX | 0.096 | 0.110 | 0.134 | µs |
 
 The RX path is the slow one. M2's drain and source must move by VDD33 through their bias
 resistors against the blocking capacitors, and on TX to RX the RX enable also waits for a replica
 of the M1 gate. The controls break before they make. On short TXEN pulses from RX and RXEN
 pulses from TX (60 to 200 ns) the two series switches never conduct together, at every corner and
-over 10 mismatch samples at tt, and the closest approach is 41 ns (fs_cold).
+over 10 mismatch samples at tt, and the closest approach is 35 ns (fs_cold).
 
 The decode meets its timing with the kit's slow and fast cells and a 5 % derate. Its outputs
 arrive within 0.05 to 1.5 ns of the pins, which gives setup slack of 0.51 ns and hold slack of
@@ -193,21 +202,22 @@ arrive within 0.05 to 1.5 ns of the pins, which gives setup slack of 0.51 ns and
 ## 8. Application notes
 
 The PA must be quiet before TXEN falls. With 18 dBm still at TX when the IP enters RX mode, the
-off TX switch conducts on the swing and 4.6 to 5.7 dBm reaches RX over the corners (extracted,
-turnaround bench). The peak during the turnaround stays within 0.09 dB of that settled leak.
+off TX switch conducts on the swing and 4.1 to 5.6 dBm reaches RX over the corners (extracted,
+turnaround bench). The peak during the turnaround stays within 0.23 dB of that settled leak.
 
 Under a large signal the swing itself makes a small DC at the RF ports, because M1 acts as a weak
-mixer. At 18 dBm in TX mode ANT sits at −0.67 to −1.65 mV and TX at +0.67 to +1.66 mV over the
-corners (−1.04 and +1.04 mV at tt, extracted). Without RF every port stays within 7 nV of ground
-in every pin state and supply order.
+mixer. At 18 dBm in TX mode ANT sits at −0.09 to −0.25 mV, held by Le, and TX at +1.3 to +3.2 mV
+over the corners (extracted). Without RF every port stays within 3 nV of ground in every pin
+state and supply order.
 
-The RX port presents 34.5 − j30.0 Ω to the LNA in RX mode at 2.44 GHz (tt, extracted), a return
-loss of 8.1 to 8.5 dB over the band and corners. A matching network at the LNA input can take up
-this capacitive part. In TX mode and power-down M3 shunts RX to ground through 9.1 − j0.8 Ω at tt,
-which keeps the TX swing off the LNA (TX-to-RX isolation 31.2 dB or more).
+The RX port presents 42.1 − j16.3 Ω to the LNA in RX mode at 2.44 GHz (tt, extracted), a return
+loss of 13.2 to 14.2 dB over the band and corners. In TX mode and power-down M3 shunts RX to
+ground through 9.1 − j0.8 Ω at tt, which keeps the TX swing off the LNA (TX-to-RX isolation
+30.2 dB or more over the band).
 
-No ESD protection is included. The antenna pad needs its own protection, and the capacitance that
-it adds at ANT will change the RX-mode match.
+The antenna pad is protected by Le alone (section 11). TX and RX join the on-chip PA and LNA,
+which must take the part of a discharge that reaches them: under +2 kV HBM at ANT, TX rises to
+3.4 to 3.9 V on the unpowered part.
 
 The VDD18 supply may be absent while VDD33 is present. The IP then rests in power-down, and every
 control stays inside a window of 10 % of VDD33 around its power-down level with 0.30 V or more to
@@ -235,25 +245,21 @@ runs of the extracted core's devices, the well cards, the tank and the control c
 corner (model/bench.py), never from the whole IP.
 
 The model's agreement with the whole IP on transistors over the band is given in the table below
-(largest difference over 2.400 to 2.4835 GHz, model against extracted).
+(largest difference over 2.400 to 2.4835 GHz, model against extracted). The project rows
+model_rx_loss (RX-mode loss within 0.3 dB) and model_isolation (the larger isolation error within
+1.0 dB) hold its RX side beside model_agreement.
 
 | figure | min | typ | max | unit |
 |---|---|---|---|---|
-| TX-mode insertion loss | 0.0020 | 0.0029 | 0.0041 | dB |
-| RX-mode insertion loss | 0.024 | 0.024 | 0.031 | dB |
-| TX-mode isolation | 0.005 | 0.008 | 0.016 | dB |
-| RX-mode isolation | 0.12 | 0.14 | 0.21 | dB |
+| TX-mode insertion loss | 0.0013 | 0.0018 | 0.0018 | dB |
+| RX-mode insertion loss | 0.0013 | 0.0013 | 0.0022 | dB |
+| larger of both isolations | 0.085 | 0.085 | 0.17 | dB |
 
 Le is a branch of its own from ANT to VSS, a series inductance and resistance with a shunt loss and
 capacitance. Its values come from a block run of the kit's inductor card with its resistance rise
 above 27 °C, as the top level instantiates it, at DC and over the band at the corner's temperature,
-never from the whole IP. The project rows model_rx_loss (RX-mode loss within 0.3 dB) and
-model_isolation (the larger isolation error within 1.0 dB) hold the RX side of the model. With Le,
-the largest errors over the band and the five corners are 0.0022 dB on TX-mode loss, 0.0037 dB on
-RX-mode loss, 0.076 dB on TX-mode isolation and 0.164 dB on RX-mode isolation (`signoff sim
-signoff/steerswitch.toml model --corner C -j 1` at each corner, revision 40a8443, extracted core). The
-table above predates Le. Its model source, compiled by the OpenVAF on the build machine, gives an
-S-matrix that is not symmetric (doc/notes/model-openvaf-reactive.rst).
+never from the whole IP. Figures of the model from before Le came from a build whose S-matrix was
+not symmetric, and the bench now refuses such a build (doc/notes/model-openvaf-reactive.rst).
 
 The model's gain drop at 18 and 24 dBm is within 0.002 dB of the transistors' at every corner
 (0.0161 against 0.0157 dB at 24 dBm, tt), its worst settling is 0.45 µs at ss_hot against
@@ -272,3 +278,44 @@ the band, so RX-mode isolation falls off on either side of it (model).
 | 2.44 GHz | 0.60 dB | 1.27 dB | 33.6 dB | 32.3 dB |
 | 2.70 GHz | 0.66 dB | 1.41 dB | 32.8 dB | 27.8 dB |
 | 3.00 GHz | 0.73 dB | 1.62 dB | 31.9 dB | 21.7 dB |
+
+## 11. Antenna discharge
+
+ANT is the IP's only pin that leaves the chip. Le, the kit's sky130_fd_pr__ind_05_125 from ANT
+to VSS, carries a discharge there to ground, and no diode is placed at ANT, because ANT swings
+±3.55 V at the absolute maximum input. The benches drive ANT through the discharge network with
+VSS grounded and TX and RX in 50 Ω. Unpowered, VDD33 and VDD18 float on 10 pF each and every
+control rests at 0 V. The kit's diodes break down in simulation, but its MOS junctions never do
+and no model has snapback or oxide breakdown, so the benches show stress against the operating
+ratings (\|Vgs\|, \|Vgd\| ≤ 5.5 V, \|Vds\| ≤ 10.5 V, 5.0 V across each MIM, 12 V of reverse bias
+on each MOS junction), not failure. The headroom is the least margin to those ratings.
+
+The human-body network (100 pF, 1.5 kΩ, 5 µH, 1 pF) gives 1.34 A peak, 5.3 ns rise and 142.5 ns
+decay into a short at 2 kV, inside the JS-001 window. Its results on the IP are given in the table
+below (hbm bench, extracted).
+
+| case | min | typ | max | unit |
+|---|---|---|---|---|
+| headroom at ±2 kV, unpowered | 2.06 | 2.61 | 2.67 | V |
+| peak at ANT, +2 kV, unpowered | 4.63 | 4.63 | 5.36 | V |
+| peak at TX, +2 kV, unpowered | 3.37 | 3.37 | 3.90 | V |
+| peak current in Le, +2 kV | 1.26 | 1.27 | 1.27 | A |
+| headroom at +4 kV, unpowered | −2.67 | −0.61 | −0.45 | V |
+| headroom at −4 kV, unpowered | −1.14 | 0.08 | 0.16 | V |
+| peak gate stress at +2 kV, powered in TX mode | 6.26 | 6.53 | 7.37 | V |
+
+The rating holds at ±2 kV on the unpowered part at every corner (project row hbm_device_stress).
+Powered in TX mode the gates relax to their bias through their resistors within the discharge's
+plateau, so M2's \|Vgd\| and M1's \|Vgs\| pass 5.5 V, and no clamp that stays off at ±3.55 V
+can prevent that. The powered case is therefore stated here and not held as a row.
+
+The charged-device case is a 4 pF die, the capacitance of a small die in a small package,
+discharged through 1 Ω and 1 nH at ANT. Into a short it gives 15.06 A with a 63 ps rise, within
+0.01 % of the network's own RLC solution. Le cannot follow such an edge, so the charge flows
+through the capacitance that ANT sees through M1's junctions, C1 and the tank. At 250 V every
+device leaves its rating at every corner (least headroom −9.6 to −10.4 V, −37 to −39 V at 500 V).
+At −250 V and tt ANT reaches 43 V, M1's \|Vgs\| 13.7 V, C1 14.7 V and M1's junction 21.7 V of
+reverse bias (cdm bench, `signoff sim signoff/steerswitch.toml cdm` at revision ba33e6a,
+extracted). The project row cdm_device_stress is open. A clamp of the kit's plain diodes was
+studied (doc/records/esd_clamp.md): no string keeps its diodes under 0.45 V at 21 dBm and 85 °C,
+and the shortest string leaves 250 V still out of rating by 0.17 to 0.42 V, so none is drawn.
