@@ -59,3 +59,12 @@ margin on TX loss (0.598 dB) and TX isolation (30.17 dB). The cost is the bias t
 M2's drain and source: settling at ss_hot rises from 0.45 to 0.60 us, inside its 1 us limit, and
 the RX gain still moved 0.002 dB per 50 ns at 1.07 us, so the settling bench's RX cases now run
 to 1.6 us. Rs of 45.6 um would buy another 0.004 dB of RX loss for a still longer tail.
+
+4. Rows seen failing
+--------------------
+
+The rows that hold the new aims were each seen to fail once in a copy of the working tree at
+revision 3696208. With the slip of fault le_on_tx_port (Le tied to TX) the sparams bench read a
+through-port return loss of 8.18 dB, a band-worst TX loss of 0.644 dB and RX loss of 1.358 dB at
+ss_hot, so return_loss, tx_loss_goal and rx_loss_goal failed. isolation_goal failed at 30.17 dB
+at ss_hot with its limit tightened to 31 dB for that run alone.
