@@ -2,12 +2,14 @@
 # =============================================================================
 # draw_core.py    sw_core layout, strap table and well figures
 # =============================================================================
-import datetime
 import os
 import re
 import sys
 
 import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layout_kit import LAYER, Sheet, grow, output_folder, snap  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Circuit sizes
@@ -47,106 +49,15 @@ RX_BUS_H = 7.0
 VSS_BUS_H = 10.0
 DS_BUS_H = 7.0
 RES_PITCH = 2.2
-GRID = 0.005
 
-LAYER = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
-    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "hvi": (75, 20), "rpm": (86, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "hvntm": (125, 20), "boundary": (235, 4),
-}
-PIN_TYPE = 16
-
-# cut size, pitch, enclosure by the lower and upper layer
-VIA = {
-    "licon": (0.17, 0.40), "mcon": (0.17, 0.40), "via1": (0.15, 0.40),
-    "via2": (0.20, 0.80), "via3": (0.20, 0.80),
-}
-STACK = {"via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
-
-cell = gdstk.Cell("sw_core")
+drawing = Sheet("sw_core")
+cell = drawing.cell
+rect, cuts, plate, label, ring = drawing.rect, drawing.cuts, drawing.plate, drawing.label, drawing.ring
+tap_ring, tie, wire, via_stack, resistor = (drawing.tap_ring, drawing.tie, drawing.wire,
+                                            drawing.via_stack, drawing.resistor)
 body_shapes = {}         # p-well name -> tap and diffusion boxes inside its deep n-well
 straps = []
 wells = {}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
-    return (x0, y0, x1, y1)
-
-
-def cuts(layer, x0, y0, x1, y1, margin=0.0, avoid=None):
-    """Centred array of cuts inside a box, leaving out those that touch avoid."""
-    size, pitch = VIA[layer]
-    x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
-    nx = int((x1 - x0 - size) / pitch + 1e-6) + 1
-    ny = int((y1 - y0 - size) / pitch + 1e-6) + 1
-    if nx < 1 or ny < 1:
-        raise SystemExit(f"no room for {layer} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-    sx = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2)
-    sy = snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = sx + i * pitch, sy + j * pitch
-            if avoid and any(cx < a[2] and cx + size > a[0] and cy < a[3] and cy + size > a[1]
-                             for a in avoid):
-                continue
-            rect(layer, cx, cy, cx + size, cy + size)
-
-
-def plate(layers, x0, y0, x1, y1, avoid=None):
-    """Stacked metal plates with via arrays between neighbours."""
-    for layer in layers:
-        rect(layer, x0, y0, x1, y1)
-    for via, (lower, upper) in STACK.items():
-        if lower in layers and upper in layers:
-            cuts(via, x0, y0, x1, y1, margin=0.3, avoid=avoid)
-
-
-def label(text, layer, x, y):
-    number = LAYER[layer][0]
-    cell.add(gdstk.rectangle((snap(x) - 0.1, snap(y) - 0.1), (snap(x) + 0.1, snap(y) + 0.1),
-                             number, PIN_TYPE))
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=PIN_TYPE))
-
-
-def ring(layer, box, width):
-    x0, y0, x1, y1 = box
-    rect(layer, x0 - width, y0 - width, x1 + width, y0)
-    rect(layer, x0 - width, y1, x1 + width, y1 + width)
-    rect(layer, x0 - width, y0, x0, y1)
-    rect(layer, x1, y0, x1 + width, y1)
-
-
-def grow(box, d):
-    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
-
-
-def tap_ring(box, implant):
-    """Contacted tap ring of 0.29 um just outside box, li on top."""
-    ring("tap", box, 0.29)
-    ring(implant, grow(box, -0.125), 0.29 + 0.25)
-    ring("li", box, 0.29)
-    x0, y0, x1, y1 = grow(box, 0.29)
-    cuts("licon", x0 + 0.2, y0 + 0.06, x1 - 0.2, y0 + 0.23)
-    cuts("licon", x0 + 0.2, y1 - 0.23, x1 - 0.2, y1 - 0.06)
-    cuts("licon", x0 + 0.06, box[1] + 0.12, x0 + 0.23, box[3] - 0.12)
-    cuts("licon", x1 - 0.23, box[1] + 0.12, x1 - 0.06, box[3] - 0.12)
-    return grow(box, 0.29)
-
-
-def tie(box_side_x, y, x_to):
-    """mcon on a ring side at height y and a met1 wire from there to x_to."""
-    rect("mcon", box_side_x - 0.085, y - 0.085, box_side_x + 0.085, y + 0.085)
-    rect("met1", min(box_side_x - 0.145, x_to), y - 0.2, max(box_side_x + 0.145, x_to), y + 0.2)
 
 
 # -----------------------------------------------------------------------------
@@ -230,46 +141,6 @@ def ring_reach(deep_well):
 
 def group_width(fingers, strips):
     return sum(strips) + fingers * GATE_L
-
-
-# -----------------------------------------------------------------------------
-# Resistors
-# -----------------------------------------------------------------------------
-def resistor(x_right, y, length):
-    """Horizontal res_high_po of 0.69 um from x_right leftwards; returns head boxes."""
-    head = 2.08
-    x1 = x_right - head
-    x0 = x1 - length
-    rect("poly", x0 - head, y - 0.345, x_right, y + 0.345)
-    rect("polyres", x0, y - 0.345, x1, y + 0.345)
-    rect("rpm", x0 - head - 0.2, y - 0.635, x_right + 0.2, y + 0.635)
-    rect("psdm", x0 - head - 0.11, y - 0.455, x_right + 0.11, y + 0.455)
-    rect("npc", x0 - head - 0.095, y - 0.44, x_right + 0.095, y + 0.44)
-    heads = []
-    for end, outward in ((x0, -1), (x1, 1)):
-        far = end + outward * 2.0
-        rect("licon", end, y - 0.095, far, y + 0.095)
-        rect("li", end - outward * 0.08, y - 0.345, end + outward * 2.08, y + 0.345)
-        for i in range(6):
-            cx = end + outward * (0.02 + 0.085 + i * 0.36)
-            for cy in (y - 0.18, y + 0.18):
-                rect("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        heads.append(rect("met1", end - outward * 0.055, y - 0.295, end + outward * 2.05, y + 0.295))
-    return {"left": heads[0], "right": heads[1], "x0": x0 - head - 0.2}
-
-
-def wire(x0, x1, y, half=0.2, layer="met1"):
-    return rect(layer, x0, y - half, x1, y + half)
-
-
-def via_stack(x, y, layers=("via1",), half=0.25):
-    """Small via landing at (x, y) through the listed cuts."""
-    for via in layers:
-        lower, upper = STACK[via]
-        rect(lower, x - half, y - half, x + half, y + half)
-        rect(upper, x - half, y - half, x + half, y + half)
-        size = VIA[via][0]
-        rect(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 # -----------------------------------------------------------------------------
@@ -536,44 +407,11 @@ def strap_table():
     return rows
 
 
-def write_png(path, bbox):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.patches import Rectangle
-
-    colours = [("dnwell", "#c8b4e0"), ("nwell", "#9f86c8"), ("diff", "#58b058"),
-               ("poly", "#d04040"), ("rpm", "#e0a040"), ("met2", "#6080e0"),
-               ("met3", "#40a0a0"), ("capm", "#e070c0"), ("met4", "#a0a0a0")]
-    width = bbox[2] - bbox[0]
-    height = bbox[3] - bbox[1]
-    figure, axes = plt.subplots(figsize=(6.4, 6.4 * height / width + 0.4), dpi=100)
-    for layer, colour in colours:
-        for polygon in cell.polygons:
-            if (polygon.layer, polygon.datatype) == LAYER[layer]:
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                if layer in ("met2", "met4") and (x1 - x0) * (y1 - y0) < 2.0:
-                    continue
-                axes.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, color=colour,
-                                         alpha=0.45, linewidth=0))
-    axes.set_xlim(bbox[0], bbox[2])
-    axes.set_ylim(bbox[1], bbox[3])
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("sw_core, drawn by scripts/draw_core.py", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-    os.makedirs(out, exist_ok=True)
+    out = output_folder(sys.argv)
     bbox = draw()
     check_bodies()
-    library = gdstk.Library("sw_core", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    # The Unix epoch as timestamp keeps the GDS the same from one build to the next.
-    library.write_gds(os.path.join(out, "sw_core.gds"), timestamp=datetime.datetime(1970, 1, 1))
+    drawing.write_gds(os.path.join(out, "sw_core.gds"))
     width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
     report = [f"cell {width:.2f} x {height:.2f} um, {width * height:.0f} um2", ""]
     report += strap_table() + [""] + well_figures()
@@ -587,7 +425,8 @@ def main():
             handle.write(f"{name} {(px1 - px0) * (py1 - py0):.2f} {2 * (px1 - px0 + py1 - py0):.2f} "
                          f"{(x1 - x0) * (y1 - y0):.2f} {2 * (x1 - x0 + y1 - y0):.2f}\n")
     print("\n".join(report))
-    write_png(os.path.join(out, "sw_core.png"), bbox)
+    drawing.write_png(os.path.join(out, "sw_core.png"), bbox,
+                      title="sw_core, drawn by scripts/draw_core.py")
 
 
 if __name__ == "__main__":
