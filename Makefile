@@ -5,7 +5,8 @@ PYTHON_VERSION ?= python3
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/steerswitch.toml
-CONFIGS := signoff/sw_core.toml signoff/steerswitch.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CHAIN   := hv_driver
 CORNER  ?= tt
 SAMPLES ?= 0
 BENCHES := model sparams compression settling turnaround interlock_wait function powerup devtable junction hbm cdm
@@ -49,15 +50,18 @@ build/model/steerswitch.osdi: model/steerswitch.va
 	openvaf $< -o $@
 
 # -----------------------------------------------------------------------------
-# Drawn switch core
+# Drawn switch core and control blocks
 # -----------------------------------------------------------------------------
-# build/layout holds the GDS, the strap table and a fresh picture; `make
-# layout-update` copies the picture over the committed doc/sw_core_layout.png.
+# build/layout holds the GDS, the strap table and fresh pictures; `make
+# layout-update` copies the pictures over the committed ones in doc/.
 layout: venv
 	$(PYTHON) scripts/draw_core.py build/layout
+	@for block in $(CHAIN); do $(PYTHON) scripts/draw_$$block.py build/layout || exit 1; done
 
 layout-update: layout
+	$(PYTHON) scripts/chain_picture.py build/layout $(CHAIN)
 	cp build/layout/sw_core.png doc/sw_core_layout.png
+	cp build/layout/chain.png doc/chain_layout.png
 
 # -----------------------------------------------------------------------------
 # Checks
