@@ -10,7 +10,7 @@ cases was raised on the same plan while the first circuit was built (S1 and S2),
 round (R10 to R17) read the landed circuit, its waveforms and the layout plan. A third round (R18
 to R21) read the plan of the model, the logic checks and the datasheet against the core as
 drawn. A fourth round (R22 to R25) read the plan of the antenna's discharge path and match
-against the landed design. R26 belongs to the drawn control chain, which is not built yet.
+against the landed design, and R26 the drawn control chain.
 Each finding below
 has a failing case, the fix taken and the test or run that covers it. Rows marked *open* name
 what is still unmet. The figures in the failing cases of R10 to R17 come from the
@@ -280,3 +280,13 @@ results table names.
        *Open*: every device leaves its rating at 250 V at every corner, and no clamp of kit diodes
        brings it back, so the case stands in signoff/pending.
      - cdm bench at every corner (printed), doc/notes/esd-cdm-overstress.rst.
+   * - R26
+     - medium
+     - Once the interlock is simulated from its layout, the planted fault
+       m1_replica_diode_reversed, which edited only ip/interlock.spice, changes nothing that the
+       benches simulate, so it would pass unseen.
+     - The patch turns the M1 replica's diode round in ip/interlock.spice and in
+       scripts/draw_interlock.py alike, and its fault entry rebuilds the layouts, so LVS still
+       matches and the slip reaches the extracted interlock.
+     - Fault m1_replica_diode_reversed (series_overlap) in the sign-off run of the whole IP,
+       with the interlock listed with its layout.

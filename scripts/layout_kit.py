@@ -150,11 +150,12 @@ class Sheet:
         """Horizontal res_high_po from x_right leftwards; returns its met1 heads."""
         head = 2.08
         half = width / 2
+        implant = max(half + 0.29, 0.635)     # rpm is 1.27 um wide at least
         x1 = x_right - head
         x0 = x1 - length
         self.rect("poly", x0 - head, y - half, x_right, y + half)
         self.rect("polyres", x0, y - half, x1, y + half)
-        self.rect("rpm", x0 - head - 0.2, y - half - 0.29, x_right + 0.2, y + half + 0.29)
+        self.rect("rpm", x0 - head - 0.2, y - implant, x_right + 0.2, y + implant)
         self.rect("psdm", x0 - head - 0.11, y - half - 0.11, x_right + 0.11, y + half + 0.11)
         self.rect("npc", x0 - head - 0.095, y - half - 0.095, x_right + 0.095, y + half + 0.095)
         rows = (-0.18, 0.18) if width >= 0.69 else (0.0,)
@@ -171,7 +172,7 @@ class Sheet:
             heads.append(self.rect("met1", end - outward * 0.055, y - max(half - 0.05, 0.145),
                                    end + outward * 2.05, y + max(half - 0.05, 0.145)))
         return {"left": heads[0], "right": heads[1], "x0": x0 - head - 0.2,
-                "box": (x0 - head - 0.2, y - half - 0.29, x_right + 0.2, y + half + 0.29)}
+                "box": (x0 - head - 0.2, y - implant, x_right + 0.2, y + implant)}
 
     def mos(self, x, y, polarity, width, length, fingers, gate_side="top"):
         """High-voltage transistor with vertical fingers and one gate bar.

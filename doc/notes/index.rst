@@ -19,6 +19,8 @@ The notes are listed in the following table.
      - Core retuned around Le
    * - bench-time-step.rst
      - Bench figures that move with the time step
+   * - chain-layout.rst
+     - Drawn control blocks
    * - core-layout.rst
      - Drawn switch core
    * - core-ring-contacts.rst
@@ -45,6 +47,14 @@ The notes are listed in the following table.
      - Le current frozen in the discharge benches
    * - harmonic-reltol.rst
      - Third harmonic that moves with reltol
+   * - interlock-port-edge.rst
+     - Interlock port stubs against a neighbour's rails
+   * - interlock-resistor-implant.rst
+     - Replica resistor implant too narrow
+   * - interlock-ring-contacts.rst
+     - Contacts crowded at the replica ring corners
+   * - interlock-via-grid.rst
+     - Via off the grid at a resistor head
    * - kit-dnw-diode-rs.rst
      - Deep n-well diodes stall every transient
    * - le-second-harmonic.rst
@@ -73,6 +83,10 @@ The notes are listed in the following table.
      - RX-mode match loaded by the RX shunt
    * - rx-well-diode-instance.rst
      - Well diodes written as plain diode elements
+   * - supply-sense-implant-spacing.rst
+     - Implant gap between the supply sense latch nfets
+   * - supply-sense-marker-abutment.rst
+     - Supply sense marker against its neighbours
    * - tank-retune.rst
      - Tank detuned by the drawn core
    * - tx-devtable-poly-scaling.rst
