@@ -10,7 +10,6 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from layout_kit import LAYER, PNG_COLOURS, draw_layers  # noqa: E402
 
-GAP = 4.0
 COLOURS = PNG_COLOURS + [("met1", "#80b0f0")]
 
 
@@ -30,23 +29,22 @@ def main():
             raise SystemExit(f"{block}: expected one boundary rectangle, found {len(boundary)}")
         cells.append((block, cell, boundary[0].bounding_box()))
 
-    width = sum(box[1][0] - box[0][0] for _, _, box in cells) + GAP * (len(cells) - 1)
-    height = max(box[1][1] - box[0][1] for _, _, box in cells)
-    figure, axes = plt.subplots(figsize=(6.4, 6.4 * height / width + 0.8), dpi=100)
-    x = 0.0
-    for block, cell, ((x0, y0), (x1, y1)) in cells:
-        offset = (x - x0, -y0)
-        draw_layers(axes, cell, COLOURS, offset)
-        axes.add_patch(Rectangle((x, 0), x1 - x0, y1 - y0, fill=False, linewidth=0.8,
+    # the largest block across the top, the others below it, each at its own scale
+    cells.sort(key=lambda item: -(item[2][1][0] - item[2][0][0]))
+    figure = plt.figure(figsize=(7.2, 6.0), dpi=100)
+    grid = figure.add_gridspec(2, len(cells) - 1, height_ratios=(1.0, 1.3))
+    places = [grid[0, :]] + [grid[1, k] for k in range(len(cells) - 1)]
+    for (block, cell, ((x0, y0), (x1, y1))), place in zip(cells, places):
+        axes = figure.add_subplot(place)
+        draw_layers(axes, cell, COLOURS)
+        axes.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, fill=False, linewidth=0.8,
                                  edgecolor="black"))
-        axes.text(x + (x1 - x0) / 2, y1 - y0 + 1.0, f"{block}\n{x1 - x0:.1f} x {y1 - y0:.1f} um",
-                  ha="center", va="bottom", fontsize=7)
-        x += x1 - x0 + GAP
-    axes.set_xlim(-1, width + 1)
-    axes.set_ylim(-1, height + 6)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("control blocks, drawn by scripts/draw_*.py", fontsize=9)
+        axes.set_xlim(x0 - 1, x1 + 1)
+        axes.set_ylim(y0 - 1, y1 + 1)
+        axes.set_aspect("equal")
+        axes.set_title(f"{block}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=8)
+        axes.tick_params(labelsize=6)
+    figure.suptitle("control blocks, drawn by scripts/draw_*.py (um)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "chain.png"))
 

@@ -21,21 +21,41 @@ capacitive susceptance that ANT shows in both modes.
   [ rx_shunt: M3, Rg3 ]
        |                sw_core = tx_switch + rx_switch + rx_shunt, drawn
       VSS               well_junctions on PW1 DNW1 PW2 DNW2, one level up
- TXEN RXEN -> [ decode ] -> [ level_shift x2, supply_sense ] -> [ interlock, hv_driver x3 ] -> VGTX VGRX VBRX
+ TXEN RXEN -> [ decode ] -> [ level_shift x2*, supply_sense* ] -> [ interlock*, hv_driver x3* ] -> VGTX VGRX VBRX
+                                                                  * drawn
 ```
+
+The blocks and the view that every bench of the whole IP simulates are listed in the following
+table.
+
+| block | file | drawn by | simulated from |
+|---|---|---|---|
+| sw_core (tx_switch, rx_switch, rx_shunt) | ip/sw_core.spice | scripts/draw_core.py | extracted layout |
+| hv_driver | ip/hv_driver.spice | scripts/draw_hv_driver.py | extracted layout |
+| level_shift | ip/level_shift.spice | scripts/draw_level_shift.py | extracted layout |
+| interlock | ip/interlock.spice | scripts/draw_interlock.py | extracted layout |
+| supply_sense | ip/supply_sense.spice | scripts/draw_supply_sense.py | extracted layout |
+| decode | rtl/decode.sv, ip/decode.spice | the ORFS flow (scripts/decode_flow.py) | gate-level netlist of kit cells |
+| well_junctions | ip/well_junctions.spice | not drawn | junction cards above the core |
+| tank_ind (Ld), Le | ip/tank_ind.spice, the kit's inductor card | not drawn | lumped models |
+| steerswitch, ctrl | ip/steerswitch.spice, ip/ctrl.spice | not drawn | schematic levels with estimated wire loads |
 
 The switch core (sw_core) holds the three switches and is drawn by scripts/draw_core.py. It
 brings out the p-well and deep n-well nets of M1 and M2, because Magic extracts the wells as
 fixed capacitors and no junction device, and well_junctions adds the junctions' DC terms and the
 rest of their capacitance one level up. The tank inductor is a lumped model of 11.75 nH with a Q
 of 10 and is never drawn. Le is the kit's own inductor card, placed at the top level and not
-drawn, because the kit ships no layout of it and Magic extracts no inductance. The control chain is not drawn, and its runs to the core and the RF
-runs from the core to the pads stay estimated wire loads in ip/steerswitch.spice.
+drawn, because the kit ships no layout of it and Magic extracts no inductance. The four analog
+blocks of the control chain are drawn one cell each (doc/notes/chain-layout.rst). No top cell is
+drawn yet, so the runs from the chain to the core and from the core to the pads stay estimated
+wire loads in ip/steerswitch.spice.
 
-The drawn core measures 251 x 144 um (36,343 um2). The picture below is written by
-scripts/draw_core.py (`make layout-update`).
+The drawn core measures 251 x 144 um (36,343 um2). The pictures below are written by
+scripts/draw_core.py and scripts/chain_picture.py (`make layout-update`).
 
 ![sw_core layout](doc/sw_core_layout.png)
+
+![control blocks](doc/chain_layout.png)
 
 ## 2. Results
 
@@ -122,10 +142,20 @@ make check
 ```
 
 `make` creates the Python environment in .venv, synthesises the decode logic to kit cells,
-compiles the Verilog-A model with OpenVAF into build/model and draws the core into build/layout.
-`make check` runs pytest and `signoff run` on each configuration, signoff/sw_core.toml (the drawn
-core: DRC, LVS, extraction and its own row) and signoff/steerswitch.toml (the whole IP, every row
-of the specification, the model bench and the decode's testbench and flow). One bench at one
+compiles the Verilog-A model with OpenVAF into build/model and draws the core and the four
+control blocks into build/layout. `make check` runs pytest and `signoff run` on every
+configuration in signoff/, as the following table lists.
+
+| configuration | kind | what it signs off |
+|---|---|---|
+| signoff/steerswitch.toml | models | the whole IP: every row of the specification, the project's rows, the model bench, the decode's testbench and flow, and the planted faults |
+| signoff/sw_core.toml | analog | the drawn core: DRC, LVS, extraction and its TX-mode loss alone |
+| signoff/hv_driver.toml | analog | the drawn driver: DRC, LVS, extraction and its VGTX edge alone |
+| signoff/level_shift.toml | analog | the drawn level shifter: DRC, LVS, extraction and its delay alone |
+| signoff/interlock.toml | analog | the drawn interlock: DRC, LVS, extraction, its replica trip ratio alone and the replica fault |
+| signoff/supply_sense.toml | analog | the drawn supply sense: DRC, LVS, extraction and its release level alone |
+
+One bench at one
 corner runs on one thread with `make BENCH CORNER=corner`, for example
 `make settling CORNER=ss_cold` or `make model CORNER=ss_hot`, and `make logic_tb` and
 `make logic_flow` run the decode's testbench and ORFS flow.
@@ -139,7 +169,7 @@ The targets in the table below run outside CI.
 | `make datasheet RUN=folder` | the datasheet's pictures and characteristics table from a sign-off run folder | doc/datasheet |
 | `make budget` | the loss, isolation, time-constant and interlock-wait budget of model/budget.py, checked against the sparams bench | printed |
 | `make crossings` | the crossing corners of doc/crossings.rst | build/crossings |
-| `make layout-update` | the layout picture | doc/sw_core_layout.png |
+| `make layout-update` | the layout pictures | doc/sw_core_layout.png, doc/chain_layout.png |
 | `make esd_clamp` | the secondary clamp at ANT at 21 dBm and under HBM and CDM, with and without it | doc/records/esd_clamp.md |
 
 ## 4. Pins and modes
@@ -200,7 +230,8 @@ open in signoff/pending: harmonics (−59.75 dBc at ss_hot against −60 dBc) an
 run: three in circuits (m1_replica_diode_reversed by series_overlap, vgtx_driver_on_vdd18 by
 model_agreement, le_on_tx_port by return_loss), one in the layout (cbal_missing_via2 by LVS) and
 two in the logic (decode_rxen_priority by logic_bench, decode_supply_name by logic_reset). The
-control chain is not drawn yet. The design review is recorded in doc/design_review.rst, and each
+core and the four analog blocks of the control chain are drawn, each passes its own
+configuration, and every bench of the whole IP simulates them extracted. The design review is recorded in doc/design_review.rst, and each
 design failure met so far has a note in doc/notes (listed in doc/notes/index.rst). The datasheet
 is doc/datasheet.md.
 

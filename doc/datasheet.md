@@ -227,10 +227,28 @@ spare at every corner. The IP takes the mode of the pins from power-up in either
 
 The switch core (M1, M2, M3, every bias resistor, C1, C2, Cbal and both deep n-wells) is drawn as
 one cell by scripts/draw_core.py. It measures 251 × 144 µm (36,343 µm²), passes KLayout and Magic
-DRC and netgen LVS, and gives SIGNOFF PASS in its own configuration, signoff/sw_core.toml. The
-tank inductor, the control chain and the runs to the pads are not drawn.
+DRC and netgen LVS, and gives SIGNOFF PASS in its own configuration, signoff/sw_core.toml.
+
+The four analog blocks of the control chain are drawn one cell each, and each passes KLayout and
+Magic DRC, netgen LVS and one row on the block alone in its own configuration. Their sizes are
+given in the following table.
+
+| block | drawn by | size | area | row on the block alone |
+|---|---|---|---|---|
+| hv_driver (three in the IP) | scripts/draw_hv_driver.py | 13.5 × 20.4 µm | 276 µm² | VGTX edge into Rg1, M1 and the replica ≤ 5 ns |
+| level_shift (two in the IP) | scripts/draw_level_shift.py | 17.0 × 12.0 µm | 204 µm² | IN to OUT delay with the interlock's load ≤ 6 ns |
+| interlock | scripts/draw_interlock.py | 213.9 × 73.4 µm | 15,708 µm² | replica trip over its switch gate's delay ≥ 1.5 |
+| supply_sense | scripts/draw_supply_sense.py | 28.8 × 15.7 µm | 451 µm² | VDD18 level at which the clear releases, 0.5 to 1.45 V |
+
+Every bench of the whole IP simulates the extracted core and the extracted control blocks. The
+decode is the gate-level netlist of kit cells that its flow routes. The tank inductor, Le, the
+runs between the chain and the core and the runs to the pads are not drawn, so the runs stay
+estimated wire loads. The pictures below show the core and the four control blocks at their own
+scales.
 
 ![sw_core layout](sw_core_layout.png)
+
+![control blocks](chain_layout.png)
 
 ## 10. Verilog-A model
 
