@@ -31,24 +31,6 @@ rect, cuts, wire, via_stack, label = (drawing.rect, drawing.cuts, drawing.wire,
                                       drawing.via_stack, drawing.label)
 
 
-def via1_on_strip(x, y):
-    """via1 on a met1 strip, with met2 landing."""
-    rect("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
-    cuts("via1", x - 0.075, y - 0.2, x + 0.075, y + 0.2)
-
-
-def rail(side, net, outward):
-    """Supply rail over one ring side: mcon to the ring's li, met1 and met2 out past it."""
-    cuts("mcon", side[0] + 0.06, side[1] + 0.06, side[2] - 0.06, side[3] - 0.06)
-    if outward < 0:
-        box = (side[0], side[1] - RAIL_H, side[2], side[3])
-    else:
-        box = (side[0], side[1], side[2], side[3] + RAIL_H)
-    drawing.plate(("met1", "met2"), *box)
-    label(net, "met2", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    return box
-
-
 # -----------------------------------------------------------------------------
 # Device rows
 # -----------------------------------------------------------------------------
@@ -69,9 +51,9 @@ def draw():
 
     # supply rails on the outer ring sides
     ring = n_well["ring"]
-    vss = rail((ring[0], ring[1], ring[2], ring[1] + 0.29), "VSS", -1)
+    vss = drawing.rail(ring, -1, "VSS", RAIL_H)
     ring = p_well["ring"]
-    vdd = rail((ring[0], ring[3] - 0.29, ring[2], ring[3]), "VDD33", 1)
+    vdd = drawing.rail(ring, 1, "VDD33", RAIL_H)
 
     # sources to the rails
     for device in (n_first, n_out):
@@ -85,7 +67,7 @@ def draw():
     def drain_bar(device, y):
         xs = device["strips"][1::2]
         for x in xs:
-            via1_on_strip(x, y)
+            drawing.via1(x, y, half=0.13)
         rect("met2", xs[0] - 0.15, y - 0.2, xs[-1] + 0.15, y + 0.2)
 
     mid_y_n = n_first["y"] + N_FIRST[0] / 2
@@ -137,13 +119,7 @@ def draw():
 
 
 def main():
-    out = output_folder(sys.argv)
-    bbox = draw()
-    drawing.write_gds(os.path.join(out, "hv_driver.gds"))
-    width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
-    print(f"hv_driver {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
-    drawing.write_png(os.path.join(out, "hv_driver.png"), bbox,
-                      title="hv_driver, drawn by scripts/draw_hv_driver.py")
+    drawing.finish(output_folder(sys.argv), draw())
 
 
 if __name__ == "__main__":

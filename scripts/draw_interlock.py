@@ -77,13 +77,6 @@ rect, cuts, wire, via_stack, label, name = (drawing.rect, drawing.cuts, drawing.
 rows = []                # per replica: origin and check window
 
 
-def strip_via(x, y):
-    """via1 on a contacted strip, with met1 and met2 landings."""
-    rect("met1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
-    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
-
-
 def ring_side_contacts(side, along_x=True):
     """mcon row on one side of a tap ring and met1 over it; a vertical side stops
     short of the corners, whose contacts belong to the horizontal sides."""
@@ -127,8 +120,8 @@ def replica_row(y_control, control, replica, length, diode_gate):
     left, right = diode["strips"]
     bar_y = snap((gate[1] + gate[3]) / 2)
     rect("met1", gate[2], gate[1], left + 0.2, gate[3])
-    strip_via(left, bar_y)
-    strip_via(left, y + 1.0)
+    drawing.via1(left, bar_y, half=0.13)
+    drawing.via1(left, y + 1.0, half=0.13)
     rect("met2", left - 0.15, y + 0.8, left + 0.15, bar_y + 0.2)
 
     # diode gate tied to one strip
@@ -141,7 +134,7 @@ def replica_row(y_control, control, replica, length, diode_gate):
         rect("met1", left - 0.13, y + 1.7, left + 0.13, dgate[3])
 
     # control track below the ring: diode's right strip and the resistor's left head
-    strip_via(right, y + 0.45)
+    drawing.via1(right, y + 0.45, half=0.13)
     rect("met2", right - 0.15, y_control - 0.25, right + 0.15, y + 0.65)
     head = r["left"]
     head_x = snap((head[0] + head[2]) / 2)
@@ -214,7 +207,7 @@ def logic(x_left, y_base):
                 elif net in STRAPPED:
                     strapped.setdefault(net, []).append((x, mid))
                 else:
-                    strip_via(x, mid)
+                    drawing.via1(x, mid, half=0.13)
                     y_track = track_y[net]
                     low, high = sorted((mid, y_track))
                     rect("met2", x - 0.15, low - 0.2, x + 0.15, high + 0.2)
@@ -360,11 +353,7 @@ def main():
     bbox = draw()
     check_rows()
     check_edges(bbox)
-    drawing.write_gds(os.path.join(out, "interlock.gds"))
-    width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
-    print(f"interlock {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
-    drawing.write_png(os.path.join(out, "interlock.png"), bbox,
-                      title="interlock, drawn by scripts/draw_interlock.py")
+    drawing.finish(out, bbox)
 
 
 if __name__ == "__main__":

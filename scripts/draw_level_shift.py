@@ -32,19 +32,8 @@ drawing = Sheet("level_shift")
 rect, cuts, label = drawing.rect, drawing.cuts, drawing.label
 
 
-def via1(x, y):
-    """via1 with met1 and met2 landings."""
-    rect("met1", x - 0.16, y - 0.2, x + 0.16, y + 0.2)
-    rect("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
-    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
 def track(x0, x1, y):
     rect("met2", x0, y - HALF, x1, y + HALF)
-
-
-def riser(x, y0, y1):
-    rect("met2", x - 0.15, min(y0, y1) - 0.2, x + 0.15, max(y0, y1) + 0.2)
 
 
 def ring_sides(ring, sides):
@@ -53,20 +42,6 @@ def ring_sides(ring, sides):
         x0 = ring[0] if side == "left" else ring[2] - 0.29
         cuts("mcon", x0 + 0.06, ring[1] + 0.35, x0 + 0.23, ring[3] - 0.35)
         rect("met1", x0, ring[1], x0 + 0.29, ring[3])
-
-
-def rail(ring, net, outward):
-    """Supply rail over the top or bottom side of a ring, met1 and met2 out past it."""
-    if outward > 0:
-        side = (ring[0], ring[3] - 0.29, ring[2], ring[3])
-        box = (side[0], side[1], side[2], side[3] + RAIL_H)
-    else:
-        side = (ring[0], ring[1], ring[2], ring[1] + 0.29)
-        box = (side[0], side[1] - RAIL_H, side[2], side[3])
-    cuts("mcon", side[0] + 0.06, side[1] + 0.06, side[2] - 0.06, side[3] - 0.06)
-    drawing.plate(("met1", "met2"), *box)
-    label(net, "met2", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    return box
 
 
 # -----------------------------------------------------------------------------
@@ -107,10 +82,10 @@ def draw():
     # -------------------------------------------------------------------------
     # Rails, each supply at both edges so that the halves stay alike
     # -------------------------------------------------------------------------
-    vss_top = rail(n_ring, "VSS", 1)
-    vss_bottom = rail(n_ring, "VSS", -1)
-    vdd_top = rail(p_ring, "VDD33", 1)
-    vdd_bottom = rail(p_ring, "VDD33", -1)
+    vss_top = drawing.rail(n_ring, 1, "VSS", RAIL_H)
+    vss_bottom = drawing.rail(n_ring, -1, "VSS", RAIL_H)
+    vdd_top = drawing.rail(p_ring, 1, "VDD33", RAIL_H)
+    vdd_bottom = drawing.rail(p_ring, -1, "VDD33", RAIL_H)
     ring_sides(n_ring, ("left", "right"))
     ring_sides(p_ring, ("left", "right"))
 
@@ -125,14 +100,14 @@ def draw():
 
     # drains onto the output tracks
     drain_x = pull_out["strips"][1]
-    via1(drain_x, y_out)
-    via1(drain_x, -y_out)
+    drawing.via1(drain_x, y_out, half=0.16)
+    drawing.via1(drain_x, -y_out, half=0.16)
 
     # gates, taken at the first finger
     gate_x = pull_out["gate"][0] + PULL[1] / 2
     y_in = (pull_out["gate"][1] + pull_out["gate"][3]) / 2
-    via1(gate_x, y_in)
-    via1(gate_x, -y_in)
+    drawing.via1(gate_x, y_in, half=0.16)
+    drawing.via1(gate_x, -y_in, half=0.16)
 
     # -------------------------------------------------------------------------
     # Clear
@@ -141,13 +116,13 @@ def draw():
     # a strip carried down would pass the gate bar's met1 too closely.
     clear_drain, clear_source = clear["strips"]
     rect("met1", clear_drain - 0.13, clear["top"] - 0.1, clear_drain + 0.13, y_out)
-    via1(clear_drain, y_out)
+    drawing.via1(clear_drain, y_out, half=0.16)
     rect("met1", clear_source - 0.13, clear["top"] - 0.1, clear_source + 0.13,
          n_ring[3] - 0.15)
     clear_gate_x = clear["gate"][0] + CLEAR[1] / 2
     clear_gate_y = (clear["gate"][1] + clear["gate"][3]) / 2
-    via1(clear_gate_x, clear_gate_y)
-    riser(clear_gate_x, clear_gate_y, 0.0)
+    drawing.via1(clear_gate_x, clear_gate_y, half=0.16)
+    drawing.riser(clear_gate_x, clear_gate_y, 0.0)
 
     # -------------------------------------------------------------------------
     # Loads
@@ -156,7 +131,7 @@ def draw():
     for device, y, toward in ((load_out, y_out, p_ring[3] - 0.15),
                               (load_out_n, -y_out, p_ring[1] + 0.15)):
         drain, source = device["strips"]
-        via1(drain, y)
+        drawing.via1(drain, y, half=0.16)
         y0 = device["top"] - 0.1 if toward > 0 else device["y"] + 0.1
         rect("met1", source - 0.13, y0, source + 0.13, toward)
 
@@ -168,10 +143,10 @@ def draw():
     stub_left = bar[0] + STUB
     stub_right = bar[2] - STUB
     bar_y = (bar[1] + bar[3]) / 2
-    via1(stub_left, bar_y)
-    riser(stub_left, bar_y, -y_out)
-    via1(stub_right, -bar_y)
-    riser(stub_right, -bar_y, y_out)
+    drawing.via1(stub_left, bar_y, half=0.16)
+    drawing.riser(stub_left, bar_y, -y_out)
+    drawing.via1(stub_right, -bar_y, half=0.16)
+    drawing.riser(stub_right, -bar_y, y_out)
 
     # -------------------------------------------------------------------------
     # Ports and outline
@@ -226,12 +201,8 @@ def main():
     out = output_folder(sys.argv)
     bbox, matched = draw()
     shapes = check_mirror(matched)
-    drawing.write_gds(os.path.join(out, "level_shift.gds"))
-    width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
-    print(f"level_shift {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    drawing.finish(out, bbox)
     print(f"latch devices mirrored about the axis, {shapes} shapes")
-    drawing.write_png(os.path.join(out, "level_shift.png"), bbox,
-                      title="level_shift, drawn by scripts/draw_level_shift.py")
 
 
 if __name__ == "__main__":

@@ -45,34 +45,12 @@ rect, cuts, wire, label, name = (drawing.rect, drawing.cuts, drawing.wire, drawi
                                  drawing.name)
 
 
-def via1(x, y):
-    """via1 with met1 and met2 landings."""
-    rect("met1", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
-    rect("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
-    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
-def trunk(x, y0, y1):
-    rect("met2", x - 0.15, min(y0, y1) - 0.2, x + 0.15, max(y0, y1) + 0.2)
-
-
-def rail(side, outward):
-    """Supply rail over one ring side: mcon to the ring's li, met1 and met2 out past it."""
-    cuts("mcon", side[0] + 0.06, side[1] + 0.06, side[2] - 0.06, side[3] - 0.06)
-    if outward < 0:
-        box = (side[0], side[1] - RAIL_H, side[2], side[3])
-    else:
-        box = (side[0], side[1], side[2], side[3] + RAIL_H)
-    drawing.plate(("met1", "met2"), *box)
-    return box
-
-
 def hook(device, strip):
     """Pfet strip carried up in met1 to a via1 above the diffusion; returns the via's y."""
     x = device["strips"][strip]
     y = device["top"] + HOOK
     rect("met1", x - 0.13, device["top"] - 0.1, x + 0.13, y + 0.2)
-    via1(x, y)
+    drawing.via1(x, y)
     return y
 
 
@@ -125,9 +103,9 @@ def draw():
 
     # supply rails on the outer ring sides
     ring = n_well["ring"]
-    vss = rail((ring[0], ring[1], ring[2], ring[1] + TAP_W), -1)
+    vss = drawing.rail(ring, -1, height=RAIL_H)
     ring = vdd_well["ring"]
-    vdd = rail((ring[0], ring[3] - TAP_W, ring[2], ring[3]), 1)
+    vdd = drawing.rail(ring, 1, height=RAIL_H)
 
     # outline: wells 1 um and rings 0.5 um inside, rails level with the n-well margin
     left = local_well["outline"][0] - WELL_EDGE
@@ -179,10 +157,10 @@ def draw():
         centre = (gate[0] + gate[2]) / 2
         rect("met1", centre - 0.15, gate[1], centre + 0.15, Y_VDD18)
     x_vdd18 = p_sense["gate"][0] + 2.6
-    via1(x_vdd18, Y_VDD18)
-    via1(x_vdd18, (p_sense["gate"][1] + p_sense["gate"][3]) / 2)
-    trunk(x_vdd18, Y_VDD18, p_sense["gate"][1] + 0.1)
-    via1(left + 0.45, Y_VDD18)
+    drawing.via1(x_vdd18, Y_VDD18)
+    drawing.via1(x_vdd18, (p_sense["gate"][1] + p_sense["gate"][3]) / 2)
+    drawing.riser(x_vdd18, Y_VDD18, p_sense["gate"][1] + 0.1)
+    drawing.via1(left + 0.45, Y_VDD18)
     rect("met2", left, Y_VDD18 - 0.2, left + 0.6, Y_VDD18 + 0.2)
     label("VDD18", "met2", left + 0.3, Y_VDD18)
 
@@ -191,13 +169,13 @@ def draw():
     # -------------------------------------------------------------------------
     x_top = p_sense["strips"][0]
     y_hook = hook(p_sense, 0)
-    trunk(x_top, y_hook, Y_ABSENT)
-    via1(x_top, Y_ABSENT)
+    drawing.riser(x_top, y_hook, Y_ABSENT)
+    drawing.via1(x_top, Y_ABSENT)
     x_bottom = n_sense["strips"][1]
     y_mid = n_sense["y"] + N_SENSE[0] / 2
-    via1(x_bottom, y_mid)
-    trunk(x_bottom, y_mid, Y_ABSENT)
-    via1(x_bottom, Y_ABSENT)
+    drawing.via1(x_bottom, y_mid)
+    drawing.riser(x_bottom, y_mid, Y_ABSENT)
+    drawing.via1(x_bottom, Y_ABSENT)
     gate = n_absent["gate"]
     stub_x = gate[0] + 0.25
     wire(x_top - 0.15, stub_x + 0.15, Y_ABSENT)
@@ -210,15 +188,15 @@ def draw():
     y_mid = n_present["y"] + N_PRESENT[0] / 2
     for device, strip, x in ((p_clear, 1, clr_x), (p_clear_n, 0, clr_n_x)):
         y_hook = hook(device, strip)
-        trunk(x, y_hook, y_mid)
-        via1(x, y_mid)
+        drawing.riser(x, y_hook, y_mid)
+        drawing.via1(x, y_mid)
 
     # CLR_N to xp_clr's gate
     stub_left = axis - STUB
     gate = p_clear["gate"]
     rect("met1", stub_left - 0.15, Y_CLR_N - 0.2, stub_left + 0.15, gate[3])
     wire(stub_left - 0.15, clr_n_x + 0.15, Y_CLR_N)
-    via1(clr_n_x, Y_CLR_N)
+    drawing.via1(clr_n_x, Y_CLR_N)
     name("CLR_N", "met1", (stub_left + clr_x) / 2, Y_CLR_N)
 
     # CLR to xp_clr_n's gate and out on the right edge
@@ -226,8 +204,8 @@ def draw():
     gate = p_clear_n["gate"]
     rect("met1", stub_right - 0.15, Y_CLR - 0.2, stub_right + 0.15, gate[3])
     wire(clr_x - 0.15, right - 0.2, Y_CLR)
-    via1(clr_x, Y_CLR)
-    via1(right - 0.45, Y_CLR)
+    drawing.via1(clr_x, Y_CLR)
+    drawing.via1(right - 0.45, Y_CLR)
     rect("met2", right - 0.6, Y_CLR - 0.2, right, Y_CLR + 0.2)
     label("CLR", "met2", right - 0.3, Y_CLR)
 
@@ -262,13 +240,9 @@ def main():
     out = output_folder(sys.argv)
     bbox, wells, devices = draw()
     check(bbox, wells, devices)
-    drawing.write_gds(os.path.join(out, "supply_sense.gds"))
-    width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
-    print(f"supply_sense {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
     colours = [("nwell", "#9f86c8"), ("diff", "#58b058"), ("poly", "#d04040"),
                ("met1", "#c0c0c0"), ("met2", "#6080e0")]
-    drawing.write_png(os.path.join(out, "supply_sense.png"), bbox, colours=colours,
-                      title="supply_sense, drawn by scripts/draw_supply_sense.py")
+    drawing.finish(out, bbox, colours=colours)
 
 
 if __name__ == "__main__":

@@ -143,6 +143,33 @@ class Sheet:
             size = VIA[via][0]
             self.rect(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def via1(self, x, y, half=0.15):
+        """Single via1 with a met1 landing half wide and a met2 landing."""
+        self.rect("met1", x - half, y - 0.2, x + half, y + 0.2)
+        self.rect("met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+        self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def riser(self, x, y0, y1):
+        """Vertical met2 run between two via1 landings."""
+        self.rect("met2", x - 0.15, min(y0, y1) - 0.2, x + 0.15, max(y0, y1) + 0.2)
+
+    def rail(self, ring, outward, net=None, height=1.2):
+        """Supply rail over the top (outward > 0) or bottom side of a tap ring.
+
+        mcon reach the ring's li, and met1 and met2 run out past the ring.
+        """
+        if outward > 0:
+            side = (ring[0], ring[3] - 0.29, ring[2], ring[3])
+            box = (side[0], side[1], side[2], side[3] + height)
+        else:
+            side = (ring[0], ring[1], ring[2], ring[1] + 0.29)
+            box = (side[0], side[1] - height, side[2], side[3])
+        self.cuts("mcon", side[0] + 0.06, side[1] + 0.06, side[2] - 0.06, side[3] - 0.06)
+        self.plate(("met1", "met2"), *box)
+        if net:
+            self.label(net, "met2", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        return box
+
     # -------------------------------------------------------------------------
     # Devices
     # -------------------------------------------------------------------------
@@ -258,6 +285,15 @@ class Sheet:
         library.add(self.cell)
         # The Unix epoch as timestamp keeps the GDS the same from one build to the next.
         library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
+
+    def finish(self, folder, bbox, colours=None):
+        """GDS and picture of a drawn block, and its size on the terminal."""
+        name = self.cell.name
+        self.write_gds(os.path.join(folder, f"{name}.gds"))
+        width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
+        print(f"{name} {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+        self.write_png(os.path.join(folder, f"{name}.png"), bbox, colours=colours,
+                       title=f"{name}, drawn by scripts/draw_{name}.py")
 
     def write_png(self, path, bbox, colours=None, title=None):
         import matplotlib
