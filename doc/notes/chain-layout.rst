@@ -194,12 +194,15 @@ The replicas are sized for about twice their switch's delay, and the limit keeps
 margin over break-before-make. The planted fault m1_replica_diode_reversed also fails this row
 (0.29 to 0.43 over the corners).
 
+
 7. Figures
 ==========
 
 The figures of each block's own sign-off are given in the following table. They come from
-`signoff run signoff/BLOCK.toml` on the layouts as committed with this note, and each run gave
-SIGNOFF PASS.
+`signoff run signoff/BLOCK.toml`, run by `.ci/run` on a clean clone of revision a45dab4, where
+each configuration gave SIGNOFF PASS. The planted fault m1_replica_diode_reversed was caught in
+the same run by series_overlap of the whole IP (14.3 to 21.8 ns of overlap over the corners) and
+by replica_trip_ratio (0.29 at fs_cold).
 
 =============  ============  ==========  =============================================
 Block          Area (um2)    Wiring (fF) Row at each corner

@@ -60,11 +60,12 @@ scripts/draw_core.py and scripts/chain_picture.py (`make layout-update`).
 ## 2. Results
 
 The table below gives every row of the specification at tt and at the worst corner on the
-extracted core. The figures come from `signoff run signoff/steerswitch.toml`, run by `.ci/run` on
-a clean clone of revision ba33e6a at the five corners tt, ss_hot, ss_cold, fs_cold and ff_hot.
-Every bench there simulates the switch core extracted from its layout by Magic (capacitance only)
-with the lumped tank, Le and the control chain as their schematics. `make schematic` was not run
-at this revision, so no schematic column is given. The datasheet, doc/datasheet.md, gives
+extracted core and control blocks. The figures come from `signoff run signoff/steerswitch.toml`,
+run by `.ci/run` on a clean clone of revision a45dab4 at the five corners tt, ss_hot, ss_cold,
+fs_cold and ff_hot. Every bench there simulates the switch core, the drivers, the level
+shifters, the interlock and the supply sense extracted from their layouts by Magic (capacitance
+only), with the lumped tank, Le, the decode's gate-level netlist and the estimated runs between
+the blocks. `make schematic` was not run at this revision, so no schematic column is given. The datasheet, doc/datasheet.md, gives
 minimum, typical and maximum of these and of the other figures a user needs.
 
 | row | limit | extracted, tt | extracted, worst (corner) |
@@ -75,10 +76,10 @@ minimum, typical and maximum of these and of the other figures a user needs.
 | TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 32.7 dB | 30.3 dB (ss_hot) |
 | TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 31.8 dB | 31.8 dB (tt) |
 | TX-mode input P1dB | ≥ 21 dBm, stretch ≥ 24 | ≥ 24 dBm | ≥ 24 dBm (every corner) |
-| settling to 0.1 dB | ≤ 1 µs | 0.41 µs | 0.60 µs (ss_hot) |
-| static current, both supplies, tt | ≤ 1 µA | 0.0046 µA | |
+| settling to 0.1 dB | ≤ 1 µs | 0.42 µs | 0.60 µs (ss_hot) |
+| static current, both supplies, tt | ≤ 1 µA | 0.0031 µA | |
 | function over the pin sequence, tt | ≥ 0 dB | 2.10 dB | |
-| function over the pin sequence | ≥ 0 dB | 2.10 dB | 1.92 dB (ss_hot) |
+| function over the pin sequence | ≥ 0 dB | 2.10 dB | 1.91 dB (ss_hot) |
 | controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V (ss_hot) |
 | as above, 10 mismatch samples at tt | ≥ 0 V | 0.330 V | |
 | Verilog-A model against transistors, TX-mode loss over the band | ≤ 0.3 dB | 0.0018 dB | 0.0018 dB (tt) |
@@ -99,12 +100,12 @@ the end, which stand in signoff/pending. The worst figure of each is given in th
 | rated_gate_stress, peak \|Vgs\|, \|Vgd\| of M1 to M3 at 18 dBm | ≤ 5.5 V | 4.80 V (fs_cold) |
 | rated_drain_stress, peak \|Vds\| at 18 dBm | ≤ 10.5 V | 2.26 V (ss_cold) |
 | vdd18_absent_powerdown, controls in power-down while VDD18 is absent | ≥ 0 V | 0.30 V (ss_hot) |
-| turnaround_overshoot, RX peak over its settled level, TX to RX at 18 dBm | ≤ 1 dB | 0.23 dB (ss_hot) |
+| turnaround_overshoot, RX peak over its settled level, TX to RX at 18 dBm | ≤ 1 dB | 0.27 dB (ss_hot) |
 | series_overlap, time M1 and M2 conduct together on short pin pulses | ≤ 0 ns | 0 ns (every corner) |
 | series_overlap_mismatch, as above over 10 samples at tt | ≤ 0 ns | 0 ns |
 | well_junction_dc, mean current of one well junction card under a 2.5 V sine | ≤ 10 nA | 0.41 nA (ss_hot) |
-| rf_supply_current, VDD33 current in TX mode with 18 dBm at TX | ≤ 1 µA | 0.043 µA (ff_hot) |
-| rf_port_dc, settled DC on ANT, TX and RX, every pin state and supply order | ≤ 1 mV | 2.9e-6 mV (fs_cold) |
+| rf_supply_current, VDD33 current in TX mode with 18 dBm at TX | ≤ 1 µA | 0.090 µA (ff_hot) |
+| rf_port_dc, settled DC on ANT, TX and RX, every pin state and supply order | ≤ 1 mV | 1.8e-6 mV (tt) |
 | return_loss, through ports over the band | ≥ 10 dB | 13.2 dB (ff_hot) |
 | tx_loss_goal, TX-mode loss over the band | ≤ 0.6 dB | 0.598 dB (ss_hot) |
 | rx_loss_goal, RX-mode loss over the band | ≤ 1.0 dB | 0.987 dB (ss_hot) |
@@ -118,7 +119,22 @@ the end, which stand in signoff/pending. The worst figure of each is given in th
 At 21 dBm, the absolute maximum input, the gate stress reaches 5.29 V (fs_cold), which also
 stands across Cbal, a MIM rated 5.0 V. The drawn core passes its own configuration,
 signoff/sw_core.toml, with SIGNOFF PASS: KLayout and Magic DRC, netgen LVS, and the TX-mode loss
-of the extracted core alone (0.49 dB at tt, 0.58 dB at ss_hot, against 1.8 dB). The crossings of
+of the extracted core alone (0.49 dB at tt, 0.58 dB at ss_hot, against 1.8 dB). Each drawn
+control block passes its own configuration with SIGNOFF PASS in the same run, with its row on the
+block alone as the following table gives (doc/notes/chain-layout.rst).
+
+| block | row on the block alone | limit | extracted, worst (corner) | area |
+|---|---|---|---|---|
+| hv_driver | vgtx_edge, 10 to 90 % edge of VGTX into Rg1, M1 and the replica | ≤ 5 ns | 0.28 ns (ss_hot) | 276 µm² |
+| level_shift | shift_delay, IN to OUT with the interlock's load | ≤ 6 ns | 2.46 ns (ss_cold) | 204 µm² |
+| interlock | replica_trip_ratio, replica trip over its switch gate's delay | ≥ 1.5 | 2.04 (fs_cold) | 15,708 µm² |
+| supply_sense | sense_release_level, VDD18 level at which the clear releases | 0.5 to 1.45 V | 0.74 V (ff_hot), 1.04 V (fs_cold) | 451 µm² |
+
+Against the run of ba33e6a, in which the control chain was simulated from its schematics, the
+extracted chain moves five figures by more than their last printed digit: settling at tt from
+0.41 to 0.42 µs, static current at tt from 0.0046 to 0.0031 µA, turnaround_overshoot from 0.23
+to 0.27 dB, rf_supply_current from 0.043 to 0.090 µA and rf_port_dc from 2.9e-6 to 1.8e-6 mV.
+Every row stays met. The crossings of
 the specification's ranges are in doc/crossings.rst; they were run before Le.
 
 Le costs about 0.16 dB in TX mode and 0.23 dB in RX mode at ss_hot as a shunt loss, but removes

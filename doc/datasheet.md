@@ -25,7 +25,13 @@ or from the Verilog-A model. Unless a figure names another run, it comes from th
 `signoff run signoff/steerswitch.toml` made by `.ci/run` on a clean clone of revision
 ba33e6a, at the five corners of section 5. The pictures of section 6 and the full table
 doc/datasheet/characteristics.md, written by scripts/datasheet.py, are still those of the run of
-revision 2b5bd70, before Le, and were not written again.
+revision 2b5bd70, before Le, and were not written again. The control blocks were drawn after the
+run of ba33e6a. The same sign-off run on a clean clone of revision a45dab4, with the core and the
+four control blocks extracted, was compared with it on the rows of the README's results table
+alone. It moves the static current at tt to 0.0031 µA, the VDD33 current in TX mode at 18 dBm
+to 0.090 µA at most (ff_hot), settling at tt to 0.42 µs and the turnaround peak to 0.27 dB over
+the settled leak, and keeps the other rows within their last printed digit. The other figures of
+section 5 were not compared. Section 9 gives the drawn blocks from that run.
 
 ## 2. Pins
 
