@@ -47,6 +47,8 @@ The notes are listed in the following table.
      - Le current frozen in the discharge benches
    * - harmonic-reltol.rst
      - Third harmonic that moves with reltol
+   * - hv-driver-first-drc.rst
+     - First DRC of the drawn driver
    * - interlock-port-edge.rst
      - Interlock port stubs against a neighbour's rails
    * - interlock-resistor-implant.rst
