@@ -25,8 +25,10 @@ metal at the edge that faces its neighbour in ip/ctrl.spice, and VDD33 and VSS o
 lies closer than 1.0 um to the boundary and no tap ring or diffusion closer than 0.5 um. One hvi
 marker covers each block and stops at least 0.4 um inside the boundary, so two blocks placed side
 by side keep 2 um between n-wells and 0.8 um between markers
-(supply-sense-marker-abutment.rst). A test cell with the level shifter in a 2 x 2 array and the
-driver and supply sense on three sides of it was clean in both DRC decks.
+(supply-sense-marker-abutment.rst). Test cells that placed each block beside the others and
+beside mirrored and stacked copies of itself were clean in both DRC decks on the layouts of the
+time they were run (interlock-port-edge.rst). They were built under build/ while the blocks were
+drawn, and neither the repository nor CI keeps or runs them.
 
 2. Driver
 =========
