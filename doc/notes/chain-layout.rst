@@ -17,6 +17,11 @@ signoff/steerswitch.toml, lists each block with its layout, so every bench of th
 the extracted chain and the extracted core. The decode stays the gate-level netlist of its flow,
 and the runs between the chain and the core stay the estimated wire loads of ip/steerswitch.spice.
 
+The extracted figures below (areas, wiring and the capacitances of single nets) come from the
+`.ci/run` sign-off on a clean clone of revision a45dab4, read from the extracted netlists of its
+run folders. Schematic figures come from `signoff sim signoff/BLOCK.toml BENCH --corner C
+--schematic` on the same sources.
+
 1. Conventions for placing the blocks together
 ==============================================
 
@@ -79,7 +84,7 @@ to VSS                                                      1.499    1.066
 to the opposite output                                      0.778    0.778
 to the input of the other side (IN_N for OUT, IN for OUT_N)  0.208    0.198
 to CLR                                                      0.214    0.117
-total                                                       4.15     3.61
+total                                                       4.15     3.60
 ==========================================================  =======  =======
 
 The only asymmetry is the clear: its drain riser and gate add about 0.5 fF of wiring to OUT, and
@@ -144,12 +149,14 @@ about 3.5 % of the gate capacitor.
 
 The matching does not extend to width or neighbours. The replica resistors keep the
 schematic's 0.35 um against the gate resistors' 0.69 um, so the slow corner's 11 nm of widening
-lowers a replica by about 3.4 % against 1.6 % for Rg. No line runs within 7 um of a replica
+lowers a replica by about 3.4 % against 1.6 % for Rg (hand calculation from the widths). No line runs within 7 um of a replica
 resistor, while each Rg of the core has Rb and Rd at 2.2 um. The capacitors use 10 um fingers
 where M2 and M3 use 5 um, and an l = 10 um capacitor carries none of a 0.5 um gate's overlap
-and fringe share, so its ratio to the switch gate moves with the device corner. The smallest
-trip ratio is therefore found at fs_cold and ss_cold rather than at the res and cap corners
-(section 6). The area is spent as the following table gives.
+and fringe share, so its ratio to the switch gate moves with the device corner. A sweep of the
+trip bench over 14 corners on the extracted interlock, run outside CI while the block was drawn,
+gave the smallest ratio at fs_cold (2.04) and ss_cold (2.14) against 2.27 at tt, 2.33 at ss_hot
+and 2.41 at ff_hot, so the configuration carries fs_cold and ss_cold rather than the res and cap
+corners (section 6). The area is spent as the following table gives.
 
 ==================================================  ===============  ==========
 Region                                              Size (um)        Area (um2)
