@@ -57,7 +57,7 @@ xbufrx rxen_in 0 0 vdd18 vdd18 rxen sky130_fd_sc_hd__buf_1
 
 * The network into a short runs first, then the IP unpowered at +-250 and +-500 V.
 .control
-save v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lcdm) i(vshort)
+save v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.cb2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lcdm) i(vshort)
 alterparam check_v = 250
 reset
 tran 2p 2n
@@ -68,7 +68,7 @@ foreach case 250 -250 500 -500
   alterparam charge_v = $case
   reset
   tran 5p 15n 0 20p
-  wrdata cdm_{$case}.txt v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lcdm)
+  wrdata cdm_{$case}.txt v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.cb2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lcdm)
   destroy all
 end
 .endc

@@ -41,7 +41,7 @@ foreach power 12 14 16 18 20 21 22 24
   alterparam source_peak = $&peak
   reset
   tran 5p 100n 50n 10p
-  wrdata comp_{$power}.txt v(pa) v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.ant_core) v(xdut.tx_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) i(vdd33) v(xdut.pw1) v(xdut.pw2)
+  wrdata comp_{$power}.txt v(pa) v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.ant_core) v(xdut.tx_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.cb2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) i(vdd33) v(xdut.pw1) v(xdut.pw2)
   destroy all
 end
 .endc

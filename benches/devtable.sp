@@ -1,8 +1,7 @@
 * =============================================================================
 * devtable.sp    switch device tables, Ron*W and Coff/W
 * =============================================================================
-.include ip/pw2dn_junction.spice
-.include ip/ps2dn_junction.spice
+* The well junction cards come from the library of the configuration.
 
 * -----------------------------------------------------------------------------
 * Finger groups

@@ -68,7 +68,7 @@ xbufrx rxen_in 0 0 vdd18 vdd18 rxen sky130_fd_sc_hd__buf_1
 .control
 * Le's current is read in its winding, because a device current saved with @
 * stays at its first value once alterparam and reset rebuild the circuit.
-save v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lhbm) i(vshort)
+save v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.cb2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lhbm) i(vshort)
 
 * Network into a short at 2 kV
 alterparam check_v = 2000
@@ -83,7 +83,7 @@ foreach case 2000 -2000 4000 -4000
   alterparam zap_v = $case
   reset
   tran 0.5n 300n
-  wrdata hbm_off_{$case}.txt v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lhbm)
+  wrdata hbm_off_{$case}.txt v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.cb2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lhbm)
   destroy all
 end
 alterparam powered = 1
@@ -91,7 +91,7 @@ foreach case 2000 -2000
   alterparam zap_v = $case
   reset
   tran 0.5n 300n
-  wrdata hbm_tx_{$case}.txt v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lhbm)
+  wrdata hbm_tx_{$case}.txt v(ant) v(tx) v(rx) v(xdut.xcore.g1) v(xdut.tx_core) v(xdut.ant_core) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.cb2) v(xdut.xcore.s2) v(xdut.xcore.g3) v(xdut.rx_core) v(xdut.pw1) v(xdut.pw2) i(l.xdut.xle.l1) i(lhbm)
   destroy all
 end
 .endc

@@ -2,7 +2,7 @@
 * rx_switch.spice    RX series switch, deep n-well, biased drain and source
 * =============================================================================
 
-.subckt rx_switch ANT RX VGRX VBRX G D S PW DNW VDD33 VSS
+.subckt rx_switch ANT RX VGRX VBRX G D S CB PW DNW VDD33 VSS
 
 * -----------------------------------------------------------------------------
 * M2, 22 groups of 6 x 5 um fingers
@@ -59,7 +59,16 @@ xc2_6 RX  S sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 * Gate-to-well capacitance holds the gate share of the drain swing near 0.46 in
 * TX mode. About 45 fF from g to d lifts it to 0.5, so |Vgs| and |Vgd| split
 * the 2*VBRX + V sum evenly and both stay under 5.5 V at 21 dBm and 3.6 V.
-xcbal G D sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* One MIM there would carry the whole 5.3 V of Vgd against its 5.0 V rating, so
+* Cbal is two in series about CB. CB ties to D, which leaves the gate half
+* holding VBRX; it is twice the drain half and so takes a third of the swing,
+* 4.2 V at most, and the drain half 1.1 V.
+xcbal_g CB G sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xcbal_d CB D sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+* 50 kohm puts 10 ns on CB. Its loss across the drain half costs under a
+* thousandth of a dB in either mode, where 10 kohm cost 0.002 dB of TX loss and
+* 0.005 dB of RX loss at ss_hot.
+xrcb  CB  D     VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 * -----------------------------------------------------------------------------
 * Bias resistors

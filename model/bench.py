@@ -68,7 +68,17 @@ REVERSE = 1.0
 RESISTORS = {("VGTX", "g1"): "rg1", ("PW1", "VSS"): "rb1", ("DNW1", "VDD33"): "rd1",
              ("VGRX", "g2"): "rg2", ("PW2", "VSS"): "rb2", ("DNW2", "VDD33"): "rd2",
              ("VBRX", "d2"): "rs1", ("VBRX", "s2"): "rs2", ("VBRX", "g3"): "rg3"}
-CAPACITORS = {("ANT", "d2"): "c1", ("RX", "s2"): "c2", ("d2", "g2"): "cbal"}
+CAPACITORS = {("ANT", "d2"): "c1", ("RX", "s2"): "c2"}
+
+# Cbal is two MIMs in series about cb2, which a resistor ties to d2. The model
+# keeps one g2 to d2 capacitance, so that network and the wiring of cb2 are
+# reduced to it at the carrier.
+BALANCE_NODE = "cb2"
+BALANCE_TERMINALS = ("g2", "d2", BALANCE_NODE, "VSS")
+BALANCE_PARTS = {"cap_mim": 2, "res_": 1}
+# Two wiring couplings of cb2 in series, such as ANT to cb2 to DNW2, leave
+# branches of attofarads that the model has no parameter for; they are dropped.
+BALANCE_FLOOR_F = 1e-18
 WELL_TERMINALS = ("PW1", "DNW1", "PW2", "DNW2", "VSS")
 WELL_BRANCHES = {("PW1", "DNW1"): "w1", ("DNW1", "VSS"): "w1s", ("PW2", "DNW2"): "w2",
                  ("DNW2", "VSS"): "w2s"}
@@ -199,10 +209,12 @@ class Blocks:
 def core_groups(cells):
     devices, capacitors = netlist.read_subckt(cells, CORE)
     groups = {"m1": [], "m2": [], "m3": []}
-    resistors, mims = {}, {}
+    resistors, mims, balance = {}, {}, []
     for name, nets, model, params in devices:
         text = " ".join(f"{key}={value}" for key, value in params.items())
-        if "nfet" in model:
+        if BALANCE_NODE in nets[:2]:
+            balance.append((nets, model, text))
+        elif "nfet" in model:
             if nets[1] not in GATES:
                 raise MeasurementError(f"{name}: gate {nets[1]} belongs to no switch")
             groups[GATES[nets[1]]].append((nets, model, text))
@@ -222,11 +234,57 @@ def core_groups(cells):
     if any(not group for group in groups.values()) or len(resistors) != len(RESISTORS) \
             or len(mims) != len(CAPACITORS):
         raise MeasurementError("the core lacks a switch, a bias resistor or a capacitor")
-    return groups, resistors, mims, capacitors
+    for part, count in BALANCE_PARTS.items():
+        if sum(part in model for _, model, _ in balance) != count:
+            raise MeasurementError(f"Cbal about {BALANCE_NODE} does not hold {count} {part.strip('_')} devices")
+    return groups, resistors, mims, balance, capacitors
+
+
+def fold_balance(y, capacitors):
+    """Cbal's network and the wiring of its middle node, seen from g2 and d2 at the carrier.
+
+    Returns Cbal, its conductance, the capacitor list with the middle node
+    reduced out (its wiring turns into capacitors between the nets it reached),
+    and the sum of the branches under the floor that were dropped.
+    """
+    nets = list(BALANCE_TERMINALS)
+    kept, middle = [], []
+    for a, b, value in capacitors:
+        if BALANCE_NODE in (a, b):
+            middle.append((a, b, value))
+            nets += [net for net in (a, b) if net not in nets]
+        else:
+            kept.append((a, b, value))
+
+    full = np.zeros((len(nets), len(nets)), complex)
+    full[:len(BALANCE_TERMINALS), :len(BALANCE_TERMINALS)] = y
+    for a, b, value in middle:
+        i, j = nets.index(a), nets.index(b)
+        stamp = 1j * OMEGA * value
+        full[i, i] += stamp
+        full[j, j] += stamp
+        full[i, j] -= stamp
+        full[j, i] -= stamp
+
+    inner = nets.index(BALANCE_NODE)
+    outer = [index for index in range(len(nets)) if index != inner]
+    reduced = (full[np.ix_(outer, outer)]
+               - np.outer(full[outer, inner], full[inner, outer]) / full[inner, inner])
+    found = modelfit.branches(reduced, [nets[index] for index in outer], OMEGA)
+    conductance, balance = found["g2", "d2"]
+    dropped = 0.0
+    for (a, b), (_, c) in found.items():
+        if {a, b} == {"g2", "d2"}:
+            continue
+        if abs(c) < BALANCE_FLOOR_F and not {a, b} & set(BALANCE_TERMINALS):
+            dropped += abs(c)
+        else:
+            kept.append((a, b, c))
+    return balance, conductance, kept, dropped
 
 
 def block_runs(runner, cells, vdd):
-    groups, resistors, mims, capacitors = core_groups(cells)
+    groups, resistors, mims, balance, capacitors = core_groups(cells)
     blocks = Blocks()
 
     # device groups, AC in each state
@@ -259,6 +317,7 @@ def block_runs(runner, cells, vdd):
                     {pair[0]: 0.1})
     for pair, instances in mims.items():
         blocks.admittance(("mim",) + pair, instances, pair, {})
+    blocks.admittance(("balance",), balance, BALANCE_TERMINALS, {})
 
     # well cards and tank, level above the core
     wells = [(list(WELL_TERMINALS), "well_junctions", "")]
@@ -319,6 +378,10 @@ def block_runs(runner, cells, vdd):
     for pair in mims:
         y = blocks.y_matrix(("mim",) + pair, pair, ac)
         values[CAPACITORS[pair]] = modelfit.two_terminal(y, OMEGA)[1]
+    values["cbal"], conductance, capacitors, dropped = fold_balance(
+        blocks.y_matrix(("balance",), BALANCE_TERMINALS, ac), capacitors)
+    record["cbal_conductance_us"] = conductance * 1e6
+    record["cbal_dropped_af"] = dropped * 1e18
 
     found = modelfit.branches(blocks.y_matrix(("wells",), WELL_TERMINALS, ac), WELL_TERMINALS, OMEGA)
     for pair, name in WELL_BRANCHES.items():

@@ -11,6 +11,21 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from layout_kit import LAYER, Sheet, grow, output_folder, snap  # noqa: E402
 
+
+class Transposed:
+    """The sheet with x and y exchanged, to draw a vertical resistor."""
+
+    def __init__(self, sheet):
+        self.sheet = sheet
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = self.sheet.rect(layer, y0, x0, y1, x1)
+        return (box[1], box[0], box[3], box[2])
+
+
+def transpose(box):
+    return (box[1], box[0], box[3], box[2])
+
 # -----------------------------------------------------------------------------
 # Circuit sizes
 # -----------------------------------------------------------------------------
@@ -26,7 +41,10 @@ GATE_L = 0.5
 SHARED_STRIP = 0.58
 RX_END_STRIP = 0.39
 CAP_SIDE = 28.5
-CBAL_SIDE = 4.5
+CBAL_GATE_SIDE = 7.9     # 130 fF, holds VBRX as well as its share of the swing
+CBAL_DRAIN_SIDE = 5.55   # 65 fF, swing only
+CBAL_TIE_L = 50.0        # 50 kohm from cb2 to D, 0.35 um wide
+CBAL_TIE_W = 0.35
 
 RESISTORS = {            # length in um, all 0.69 um wide
     "rg1": 41.4, "rb1": 84.0, "rd1": 84.0,
@@ -222,26 +240,48 @@ def draw():
     m2 = finger_row("m2", m2_x, m2_y, M2_GROUPS, RX_FINGERS, RX_WIDTH, rx_strips, alternate,
                     d_bus[1], s_bus[3], True)
 
-    # D bus, Cbal and C1
+    # D bus, C1 and the drain half of Cbal
     c1_y0 = d_bus[3]
-    cbal = rect("capm", plate_x1 - 0.5 - CBAL_SIDE, c1_y0 - 1.0 - CBAL_SIDE,
-                plate_x1 - 0.5, c1_y0 - 1.0)
-    cuts("via3", *cbal, margin=0.3)
-    island_x = plate_x1 + 1.7
-    rect("met4", cbal[0] + 0.15, cbal[1] + 0.15, island_x + 0.5, cbal[3] - 0.15)
+    cbal_drain = rect("capm", plate_x1 - 0.5 - CBAL_DRAIN_SIDE, c1_y0 - 1.0 - CBAL_DRAIN_SIDE,
+                      plate_x1 - 0.5, c1_y0 - 1.0)
+    cuts("via3", *cbal_drain, margin=0.3)
     rect("met2", *d_bus)
-    cuts("via2", *d_bus, margin=0.3, avoid=[grow(cbal, 0.3)])
+    cuts("via2", *d_bus, margin=0.3, avoid=[grow(cbal_drain, 0.3)])
     cap_row(c1_y0, C1_UNITS, None, "up")
     rect("met3", plate_x0, d_bus[1], plate_x1, c1_y0 + CAP_SIDE + 0.3)
     ant_bus_y0 = c1_y0 + CAP_SIDE + 1.6
 
-    # g2 to Cbal, from the right end of the M2 gate bars
+    # gate half of Cbal on its own g2 plate, right of the D plate
+    cbal_gate = rect("capm", plate_x1 + 1.5, cbal_drain[1], plate_x1 + 1.5 + CBAL_GATE_SIDE,
+                     cbal_drain[1] + CBAL_GATE_SIDE)
+    cuts("via3", *cbal_gate, margin=0.3)
+    gate_plate = rect("met3", cbal_gate[0] - 0.3, cbal_gate[1] - 1.6, cbal_gate[2] + 0.3,
+                      cbal_gate[3] + 0.3)
+
+    # g2 to its plate, from the right end of the M2 gate bars
+    island_x = plate_x1 + 1.7
+    island_y = gate_plate[1] + 0.6
     g2_y = m2_y + RX_WIDTH / 2
-    island_y = (cbal[1] + cbal[3]) / 2
     wire(m2["gate_link"][1], island_x + 0.25, g2_y)
     via_stack(island_x, g2_y, ("via1",))
     rect("met2", island_x - 0.25, g2_y - 0.25, island_x + 0.25, island_y + 0.5)
-    via_stack(island_x, island_y, ("via2", "via3"), half=0.5)
+    via_stack(island_x, island_y, ("via2",), half=0.5)
+
+    # cb2 joins the top plates and ties to D through a vertical res_high_po
+    rect("met4", cbal_drain[0] + 0.15, cbal_drain[1] + 0.15, cbal_gate[2] - 0.15, cbal_drain[3] - 0.15)
+    rect("met4", cbal_gate[0] + 0.15, cbal_gate[1] + 0.15, cbal_gate[2] - 0.15, cbal_gate[3] - 0.15)
+    tie_x = gate_plate[2] + 1.3
+    tie_y = (d_bus[1] + d_bus[3]) / 2
+    tie_top = tie_y + 1.0 + CBAL_TIE_L + 2.08
+    tie_res = drawing.resistor.__func__(Transposed(drawing), tie_top, tie_x, CBAL_TIE_L, CBAL_TIE_W)
+    bottom, top = transpose(tie_res["left"]), transpose(tie_res["right"])
+    head_y, foot_y = snap((top[1] + top[3]) / 2), snap((bottom[1] + bottom[3]) / 2)
+    wire(plate_x1 - 1.25, tie_x, foot_y)
+    via_stack(plate_x1 - 1.0, foot_y, ("via1",))
+    via_stack(tie_x, head_y, ("via1", "via2", "via3"), half=0.3)
+    rect("met4", cbal_gate[2] - 2.0, cbal_gate[1] + 0.15, tie_x + 0.3, cbal_gate[3] - 0.15)
+    rect("met4", tie_x - 0.3, cbal_gate[1] + 0.15, tie_x + 0.3, head_y + 0.3)
+    cbal_edge = transpose(tie_res["box"])[2]
 
     # ANT bus, M1 and TX bus
     m1_x, m1_w = centred(M1_GROUPS, M1_FINGERS, m1_strips)
@@ -318,10 +358,14 @@ def draw():
                                 ("g2", "met1", (m2["gate_link"][0], m2["top"] + 0.365)),
                                 ("g3", "met1", (m3["gate_link"][0], m3["top"] + 0.365)),
                                 ("d2", "met2", (0.0, d_bus[1] + 1.0)),
+                                ("cb2", "met4", ((cbal_gate[0] + cbal_gate[2]) / 2,
+                                                 (cbal_gate[1] + cbal_gate[3]) / 2)),
                                 ("s2", "met2", (0.0, s_bus[3] - 1.0))):
         cell.add(gdstk.Label(net, (snap(x), snap(yy)), layer=LAYER[layer][0], texttype=5))
 
-    bbox = (left_edge, vss_bus[1], island_x + 1.0, tx_bus[3])
+    bbox = (left_edge, vss_bus[1], max(island_x + 1.0, cbal_edge + 1.0), tx_bus[3])
+    if tie_top + 1.0 > bbox[3]:
+        raise SystemExit("the Cbal tie runs past the top of the core")
     rect("boundary", *bbox)
 
     # strap geometry for the table

@@ -1,42 +1,11 @@
 # =============================================================================
 # esd.py    figures of the HBM and CDM discharge benches
 # =============================================================================
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from steerswitch import MeasurementError, tone
 from steerswitch.deck import load_vectors, parameter, read_deck
-from steerswitch.post import DEVICES
-
-# -----------------------------------------------------------------------------
-# Ratings
-# -----------------------------------------------------------------------------
-GATE_LIMIT_V = 5.5
-VDS_LIMIT_V = 10.5
-# SkyWater SKY130 PDK documentation, Device Details, MiM Capacitor: the models
-# hold for |Vc0 - Vc1| of 0 to 5.0 V.
-MIM_LIMIT_V = 5.0
-# The kit's MOS junctions never break down in simulation (diomod 1), so a
-# reverse bias past this counts as out of rating.
-JUNCTION_LIMIT_V = 12.0
-
-LIMITS = {"gate": GATE_LIMIT_V, "vds": VDS_LIMIT_V, "mim": MIM_LIMIT_V, "junction": JUNCTION_LIMIT_V}
-
-MIMS = {
-    "c1": ("v(xdut.ant_core)", "v(xdut.xcore.d2)"),
-    "c2": ("v(xdut.rx_core)", "v(xdut.xcore.s2)"),
-    "cbal": ("v(xdut.xcore.g2)", "v(xdut.xcore.d2)"),
-}
-
-# n+ regions of each device and the p-well they sit in; M3 sits in the substrate
-JUNCTIONS = {
-    "m1": (("v(xdut.tx_core)", "v(xdut.ant_core)"), "v(xdut.pw1)"),
-    "m2": (("v(xdut.xcore.d2)", "v(xdut.xcore.s2)"), "v(xdut.pw2)"),
-    "m3": (("v(xdut.rx_core)",), None),
-}
+from steerswitch.stress import DEVICES, GATE_LIMIT_V, LIMITS, stresses, trace_of  # noqa: F401
 
 PORTS = ("ant", "tx", "rx")
 LE_CURRENT = "i(l.xdut.xle.l1)"
@@ -181,50 +150,6 @@ def cdm_check(time, current, ohm, henry, farad, volts=CDM_CHECK_V, tolerance=CDM
 # -----------------------------------------------------------------------------
 # Device stress
 # -----------------------------------------------------------------------------
-def _trace(vectors, name, length):
-    if name is None:
-        return np.zeros(length)
-    if name not in vectors:
-        raise MeasurementError(f"{name} is not saved")
-    return vectors[name][1]
-
-
-def stresses(vectors, inside=None):
-    """Peak stress of every device and capacitor, over the samples where `inside` is true."""
-    time = vectors["v(ant)"][0]
-    inside = np.ones(time.size, bool) if inside is None else inside
-
-    def trace(name):
-        values = _trace(vectors, name, time.size)
-        if values.size != time.size:
-            raise MeasurementError(f"{name} has {values.size} points, v(ant) {time.size}")
-        return values[inside]
-
-    figures = {}
-    for device, (gate, drain, source) in DEVICES.items():
-        vg, vd, vs = trace(gate), trace(drain), trace(source)
-        figures[f"{device}_vgs_v"] = float(np.max(np.abs(vg - vs)))
-        figures[f"{device}_vgd_v"] = float(np.max(np.abs(vg - vd)))
-        figures[f"{device}_vds_v"] = float(np.max(np.abs(vd - vs)))
-    for capacitor, (top, bottom) in MIMS.items():
-        figures[f"{capacitor}_v"] = float(np.max(np.abs(trace(top) - trace(bottom))))
-    for device, (regions, well) in JUNCTIONS.items():
-        body = trace(well)
-        figures[f"{device}_junction_v"] = float(max(np.max(trace(region) - body) for region in regions))
-
-    figures["gate_v"] = max(figures[f"{device}_{name}_v"] for device in DEVICES for name in ("vgs", "vgd"))
-    figures["vds_v"] = max(figures[f"{device}_vds_v"] for device in DEVICES)
-    figures["mim_v"] = max(figures[f"{capacitor}_v"] for capacitor in MIMS)
-    figures["junction_v"] = max(figures[f"{device}_junction_v"] for device in JUNCTIONS)
-    figures["margin_v"] = margin(figures)
-    return figures
-
-
-def margin(figures):
-    """Least headroom of gate, drain-source, MIM and junction stress to their ratings."""
-    return float(min(LIMITS[part] - figures[f"{part}_v"] for part in LIMITS))
-
-
 def resting_check(vectors, before, powered, supply):
     """The gates rest at 0 V unpowered, and at the TX-mode levels powered, before the discharge."""
     time = vectors["v(ant)"][0]
@@ -364,7 +289,7 @@ def forward_peaks(vectors, diodes, start, stop):
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 8:
         raise MeasurementError("window holds too few points")
-    return [float(np.max(_trace(vectors, anode, time.size)[inside] - _trace(vectors, cathode, time.size)[inside]))
+    return [float(np.max(trace_of(vectors, anode, time.size)[inside] - trace_of(vectors, cathode, time.size)[inside]))
             for anode, cathode in diodes]
 
 
@@ -395,30 +320,4 @@ def clamp_rf_figures(folder):
     return figures
 
 
-# -----------------------------------------------------------------------------
-# Entry point
-# -----------------------------------------------------------------------------
 BENCHES = {"hbm": hbm_figures, "cdm": cdm_figures, "clamp_rf": clamp_rf_figures}
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in BENCHES:
-        print(f"usage: python -m steerswitch.esd {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        print(f"error: no run folder {folder!r} (give one or set SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[0]](folder)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

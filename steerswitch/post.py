@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from steerswitch import MeasurementError, compression, overlap, settling, sparams, tone, touchstone
+from steerswitch import MeasurementError, compression, esd, overlap, settling, sparams, stress, tone, touchstone
 from steerswitch.deck import load_vectors, parameter, port_names, read_deck
 
 CARRIER_HZ = 2.44e9
@@ -37,11 +37,8 @@ HARMONIC_DBM = 18
 HARMONIC_ORDERS = (2, 3)
 WINDOW_CYCLES = 20
 
-DEVICES = {
-    "m1": ("v(xdut.xcore.g1)", "v(xdut.tx_core)", "v(xdut.ant_core)"),
-    "m2": ("v(xdut.xcore.g2)", "v(xdut.xcore.d2)", "v(xdut.xcore.s2)"),
-    "m3": ("v(xdut.xcore.g3)", "v(xdut.rx_core)", None),
-}
+DEVICES = stress.DEVICES
+ABSMAX_DBM = 21
 
 
 def _window(time, start, stop):
@@ -144,6 +141,10 @@ def compression_figures(folder):
                 value for name, value in peaks.items() if not name.endswith("vds"))
             figures[f"vds_stress_{power}dbm_v"] = max(
                 value for name, value in peaks.items() if name.endswith("vds"))
+        if power == ABSMAX_DBM:
+            inside = _window(vectors["v(ant)"][0], start, stop)
+            figures.update({f"absmax_{name}": value
+                            for name, value in stress.stresses(vectors, inside).items()})
         if power in SUPPLY_DBM:
             figures.update(_supply_and_wells(vectors, power, start, stop))
         if power == HARMONIC_DBM:
@@ -443,7 +444,7 @@ BENCHES = {"sparams": sparams_figures, "compression": compression_figures,
            "settling": settling_figures, "turnaround": turnaround_figures,
            "interlock_wait": interlock_wait_figures,
            "function": function_figures,
-           "powerup": powerup_figures}
+           "powerup": powerup_figures, **esd.BENCHES}
 
 
 def main(argv=None):
@@ -452,8 +453,8 @@ def main(argv=None):
         print(f"usage: python -m steerswitch.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+    if not folder or not Path(folder).is_dir():
+        print(f"error: no run folder {folder!r} (give one or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         figures = BENCHES[argv[0]](folder)

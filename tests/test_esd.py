@@ -8,7 +8,7 @@ import pytest
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from steerswitch import MeasurementError, esd
+from steerswitch import MeasurementError, esd, post
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -142,7 +142,7 @@ def test_leading_sign():
 # -----------------------------------------------------------------------------
 NODES = ["v(ant)", "v(tx)", "v(rx)", "v(xdut.xcore.g1)", "v(xdut.tx_core)", "v(xdut.ant_core)",
          "v(xdut.xcore.g2)", "v(xdut.xcore.d2)", "v(xdut.xcore.s2)", "v(xdut.xcore.g3)", "v(xdut.rx_core)",
-         "v(xdut.pw1)", "v(xdut.pw2)", "i(l.xdut.xle.l1)"]
+         "v(xdut.pw1)", "v(xdut.pw2)", "v(xdut.xcore.cb2)", "i(l.xdut.xle.l1)"]
 TIME = np.linspace(0, 300e-9, 601)
 START = 2e-9
 
@@ -259,15 +259,15 @@ def test_hbm_row_reads_the_unpowered_2kv_cases(tmp_path, plus, minus):
 
 def test_missing_run_fails(tmp_path):
     for bench in esd.BENCHES:
-        assert esd.main([bench, str(tmp_path)]) == 1
-        assert esd.main([bench, str(tmp_path / "absent")]) == 2
-    assert esd.main(["nobench", str(tmp_path)]) == 2
+        assert post.main([bench, str(tmp_path)]) == 1
+        assert post.main([bench, str(tmp_path / "absent")]) == 2
+    assert post.main(["nobench", str(tmp_path)]) == 2
 
 
 def test_missing_case_file_fails(tmp_path):
     hbm_folder(tmp_path, {case: 1.0 for case in esd.HBM_CASES})
     (tmp_path / "hbm_off_-4000.txt").unlink()
-    assert esd.main(["hbm", str(tmp_path)]) == 1
+    assert post.main(["hbm", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("garble", ["words", "columns", "nan"])
@@ -284,7 +284,7 @@ def test_garbled_file_fails(tmp_path, garble):
         fields[7] = "nan"
         lines[10] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    assert esd.main(["hbm", str(tmp_path)]) == 1
+    assert post.main(["hbm", str(tmp_path)]) == 1
 
 
 # -----------------------------------------------------------------------------
