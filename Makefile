@@ -83,8 +83,8 @@ budget: all
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
-# Datasheet pictures and characteristics table in doc/datasheet from a
-# sign-off run and the model's records, outside CI:
+# Datasheet pictures, the ANT capacitance curve and characteristics table in
+# doc/datasheet from a sign-off run and the model's records, outside CI:
 # make datasheet RUN=build/signoff/steerswitch
 RUN               ?= build/signoff/steerswitch
 CHECKED_TOP_DBM    = $(shell sed -n 's/^checked_top_dbm = //p' doc/records/compression.md)
@@ -93,6 +93,7 @@ datasheet: venv
 	$(PYTHON) scripts/datasheet.py --run $(RUN) --table doc/datasheet/characteristics.md \
 	    --model-record doc/records/model_gain.csv --model-fit-top-dbm $(CHECKED_TOP_DBM) \
 	    $(DATASHEET_OPTIONS)
+	$(PYTHON) scripts/ant_capacitance.py --run $(RUN) --out doc/datasheet
 
 # Every row bench on the schematic core at the five corners, outside CI;
 # build/schematic/values.csv. SCHEMATIC_OPTIONS="--bench sparams --corner tt"

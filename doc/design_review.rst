@@ -10,8 +10,9 @@ cases was raised on the same plan while the first circuit was built (S1 and S2),
 round (R10 to R17) read the landed circuit, its waveforms and the layout plan. A third round (R18
 to R21) read the plan of the model, the logic checks and the datasheet against the core as
 drawn. A fourth round (R22 to R25) read the plan of the antenna's discharge path and match
-against the landed design, and R26 the drawn control chain.
-Each finding below
+against the landed design, and R26 the drawn control chain. A fifth round (R27 to R31) read a
+proposed clamp at ANT for the charged-device case, and the device ratings at the absolute maximum
+input. Each finding below
 has a failing case, the fix taken and the test or run that covers it. Rows marked *open* name
 what is still unmet. The figures in the failing cases of R10 to R17 come from the
 review's own probe runs or from `signoff sim` runs on the schematic before each fix. The figures
@@ -277,8 +278,8 @@ results table names.
      - The plan had no charged-device case. A few picofarads through about 1 ohm and 1 nH at ANT
        give amperes within a nanosecond, faster than Le can carry.
      - cdm bench at 250 and 500 V of either sign, its network checked against its RLC solution.
-       *Open*: every device leaves its rating at 250 V at every corner, and no clamp of kit diodes
-       brings it back, so the case stands in signoff/pending.
+       *Open*: every device leaves its rating at 250 V at every corner. No clamp fits at ANT
+       (R27), so the case stands in signoff/pending.
      - cdm bench at every corner (printed), doc/notes/esd-cdm-overstress.rst.
    * - R26
      - medium
@@ -290,3 +291,47 @@ results table names.
        matches and the slip reaches the extracted interlock.
      - Fault m1_replica_diode_reversed (series_overlap) in the sign-off run of the whole IP,
        with the interlock listed with its layout.
+   * - R27
+     - high
+     - A clamp at ANT that holds a charged-device discharge does not fit. The loss aims leave
+       about 25 fF of shunt capacitance at ANT, and a diode stack that stays off on the 21 dBm
+       swing needs about eight stages, which take 0.8 to 4.6 pF to hold ANT near 10 V at the
+       currents the cdm network gives.
+     - No clamp is drawn. The datasheet rates ANT at +-2 kV HBM, gives 250 and 500 V CDM and
+       +-4 kV HBM as figures, and states the CDM path that the chip's ANT pad must provide,
+       with the loss cost of capacitance added at ANT as a curve. *Open*: cdm_device_stress
+       stays in signoff/pending with this analysis.
+     - cdm bench at every corner (printed), scripts/ant_capacitance.py from the sign-off
+       Touchstone files and tests/test_ant_capacitance.py, doc/notes/esd-cdm-path.rst.
+   * - R28
+     - high
+     - The clamp study set the diode cards' series resistance to zero, while the kit's card
+       gives about 9.8 ohm for a 10 um pw2nd diode and 78 ohm for a string of eight.
+     - Any later clamp study carries the kit's series resistance of every stage one level up,
+       checked against the kit's RF ESD diode cells, with contact and strap resistance as lumped
+       resistors.
+     - None: no clamp is built.
+   * - R29
+     - medium
+     - The 0.45 V forward rule of a clamp at 21 dBm was judged on readings that had not
+       settled; the string nodes settle in 10 ns to 7 us at 85 C.
+     - Any later clamp is read in steady state at both 85 C corners and tt, with its nodes
+       started at their pumped DC and two windows agreeing.
+     - None: no clamp is built.
+   * - R30
+     - medium
+     - The +-4 kV HBM figures of the plan were those of tt. Hot, Le's resistance lets ANT reach
+       about 10.7 V, so the worst corners leave less headroom than tt.
+     - Discharge figures are quoted at their worst corner, and the IP is stated at +-2 kV
+       (JS-001 class 2).
+     - hbm bench at every corner (hbm_device_stress at +-2 kV, +-4 kV printed), datasheet
+       section on discharge.
+   * - R31
+     - low
+     - At the 21 dBm absolute maximum input, Cbal (one MIM rated 5.0 V) carried M2's
+       gate-to-drain voltage, 5.29 V at fs_cold. Two MIMs in series read as v(g2) - v(d2) would
+       still show 5.29 V, and their middle node would have no DC path.
+     - Cbal is two MIMs in series (130 and 65 fF) about cb2, which is named in the drawn core and
+       tied to d2 through 50 kohm of res_high_po. Each MIM is read across its own plates.
+     - Row absmax_device_stress at every corner (compression bench, 21 dBm); it read -0.289 V
+       on the single Cbal at fs_cold before the fix. Fault cbal_missing_via2 (LVS of sw_core).

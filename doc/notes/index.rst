@@ -19,6 +19,8 @@ The notes are listed in the following table.
      - Core retuned around Le
    * - bench-time-step.rst
      - Bench figures that move with the time step
+   * - cbal-absmax-stress.rst
+     - Cbal over its rating at the absolute maximum input
    * - chain-layout.rst
      - Drawn control blocks
    * - core-layout.rst
@@ -41,6 +43,8 @@ The notes are listed in the following table.
      - Decode logic rows that could not fail
    * - esd-cdm-overstress.rst
      - CDM discharge at ANT out of rating
+   * - esd-cdm-path.rst
+     - CDM path left to the chip's ANT pad
    * - esd-clamp-diode-cards.rst
      - Kit clamp diodes stall the transient
    * - esd-saved-device-current.rst
