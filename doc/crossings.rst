@@ -5,13 +5,15 @@ steerswitch corner crossings
 1. Design state
 ===============
 
-The crossings were run once on this revision, with the extracted switch core and the lumped tank
-(11.75 nH), from crossings/crossings.toml. That file includes signoff/steerswitch.toml, so every
-bench and row is the sign-off one, and it adds the crossing corners below. It lies outside
-signoff/, so CI never runs it. Mismatch samples were left out. The benches are the shortest of
-each block: sparams for the switch core, settling for the control chain and the bias time
-constants, powerup for the supply sense, the level shifters and the interlock at start-up, and
-junction for the well cards. Compression, function and turnaround were not run at the crossings.
+The crossings were run on revision 49a7163, the design as it lands: the extracted switch core
+with Cbal as two MIMs in series, the extracted control blocks, Le at ANT and the lumped tank. The
+runs come from crossings/crossings.toml, which includes signoff/steerswitch.toml, so every bench
+and row is the sign-off one, and adds the crossing corners below. It lies outside signoff/, so
+CI never runs it. Mismatch samples were left out. The benches are the shortest of each block:
+sparams for the switch core and the antenna match, settling for the control chain and the bias
+time constants, powerup for the supply sense, the level shifters and the interlock at start-up,
+and junction for the well cards. Compression, function, turnaround and the discharge benches were
+not run at the crossings.
 
 2. Corners
 ==========
@@ -68,79 +70,74 @@ passive ranges than the sign-off corners use.
 3. Results
 ==========
 
-Every figure below was made by `make crossings`, which runs
+Every figure below was made by `make crossings` at revision 49a7163, which runs
 ``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 -j 1`` for each bench
 and crossing, two at a time, and writes build/crossings/summary.md. The Rows column gives the
-verdicts that the run printed for the rows on that bench. The benches took 5 to 6 s (sparams),
-135 to 154 s (settling), 58 to 63 s (powerup) and about 1 s (junction) a crossing.
+verdicts that the run printed for the rows on that bench. The benches took 8 to 9 s (sparams),
+246 to 293 s (settling), 85 to 104 s (powerup) and about 2 s (junction) a crossing.
 
-Every binding row and project row carried by these benches is met at every crossing. The one
-miss is the stretch row rx_isolation_stretch at ff_cold_passives_high, where RX-mode isolation
-reads 28.8 dB at 2.44 GHz against the stretch figure of 30 dB. Fast devices with high capacitors
-and cold move M1's off capacitance furthest from the tank's resonance. A stretch row gates
-nothing, so this is recorded and not mended.
+Every binding row of the specification is met at every crossing. Four rows are missed, and they
+are listed here with their figures and not mended:
 
-The S-parameter bench reads the band centre in both modes, and the band's worst RX isolation.
+- tx_loss_goal at ss_hot_passives_low, 0.606 dB against 0.6 dB, band-worst TX-mode loss.
+- rx_loss_goal at ss_hot_passives_low, 1.066 dB against 1.0 dB, band-worst RX-mode loss.
+- rx_isolation_stretch at ff_cold_passives_high, 28.5 dB at 2.44 GHz against the stretch figure
+  of 30 dB, RX-mode isolation.
+- isolation_goal at ff_cold_passives_high, 27.1 dB against 30 dB, band-worst RX-mode isolation.
 
-.. list-table:: sparams at 2.44 GHz
+The loss goals are held at the five sign-off corners with less than 0.01 dB to spare at ss_hot,
+and low passives at the same corner lower C1 and C2 and move the match. Fast devices with high
+capacitors and cold move M1's off capacitance furthest from the tank's resonance, which costs
+RX-mode isolation, as it did before Le was added (28.8 dB then). The binding isolation row
+tx_isolation holds at 35.1 dB there.
+
+The S-parameter bench gives the figures of the antenna match in the first table.
+
+.. list-table:: sparams, band-worst over 2.400 to 2.4835 GHz
    :header-rows: 1
 
    * - Crossing
      - TX loss (dB)
      - RX loss (dB)
-     - TX isolation (dB)
-     - RX isolation (dB)
-     - RX isolation, band (dB)
-     - RX return loss (dB)
+     - isolation (dB)
+     - through-port return loss (dB)
      - Rows
    * - ss_cold_typ
-     - 0.583
-     - 1.230
-     - 34.3
-     - 32.4
-     - 31.1
-     - 8.6
-     - 5 met
+     - 0.479
+     - 0.850
+     - 30.7
+     - 13.5
+     - 9 met
    * - ff_hot_low_supply
-     - 0.644
-     - 1.307
-     - 32.3
-     - 32.7
-     - 31.6
-     - 8.8
-     - 5 met
+     - 0.568
+     - 0.949
+     - 31.3
+     - 13.7
+     - 9 met
    * - ss_hot_passives_low
-     - 0.693
-     - 1.475
-     - 31.4
-     - 32.4
-     - 31.2
-     - 8.2
-     - 5 met
+     - 0.606
+     - 1.066
+     - 30.5
+     - 12.4
+     - 7 met, missed: tx_loss_goal, rx_loss_goal
    * - ss_cold_passives_low
-     - 0.585
-     - 1.293
-     - 34.4
-     - 32.5
-     - 31.2
-     - 8.4
-     - 5 met
+     - 0.484
+     - 0.890
+     - 30.8
+     - 12.9
+     - 9 met
    * - ff_hot_passives_high
-     - 0.610
-     - 1.218
-     - 33.1
-     - 32.6
-     - 31.4
-     - 9.0
-     - 5 met
+     - 0.532
+     - 0.878
+     - 31.1
+     - 14.2
+     - 9 met
    * - ff_cold_passives_high
-     - 0.527
-     - 1.063
-     - 35.9
-     - 28.8
-     - 27.4
-     - 9.3
-     - 4 met, missed: rx_isolation_stretch
+     - 0.436
+     - 0.742
+     - 27.1
+     - 15.0
+     - 7 met, missed: rx_isolation_stretch, isolation_goal
 
 The settling bench reads the time to 0.1 dB after each mode change.
 
@@ -155,46 +152,46 @@ The settling bench reads the time to 0.1 dB after each mode change.
      - RX to TX (us)
      - Rows
    * - ss_cold_typ
-     - 0.292
-     - 0.031
-     - 0.204
-     - 0.292
-     - 0.097
+     - 0.391
+     - 0.036
+     - 0.302
+     - 0.391
+     - 0.101
      - 1 met
    * - ff_hot_low_supply
-     - 0.373
-     - 0.039
-     - 0.256
-     - 0.373
-     - 0.127
+     - 0.496
+     - 0.044
+     - 0.375
+     - 0.496
+     - 0.132
      - 1 met
    * - ss_hot_passives_low
-     - 0.301
-     - 0.037
-     - 0.213
-     - 0.301
-     - 0.103
+     - 0.400
+     - 0.042
+     - 0.312
+     - 0.400
+     - 0.107
      - 1 met
    * - ss_cold_passives_low
-     - 0.235
-     - 0.027
-     - 0.160
-     - 0.235
-     - 0.083
+     - 0.313
+     - 0.032
+     - 0.237
+     - 0.313
+     - 0.088
      - 1 met
    * - ff_hot_passives_high
-     - 0.422
-     - 0.037
-     - 0.276
-     - 0.422
-     - 0.145
+     - 0.555
+     - 0.041
+     - 0.406
+     - 0.555
+     - 0.150
      - 1 met
    * - ff_cold_passives_high
-     - 0.329
-     - 0.026
-     - 0.202
-     - 0.329
-     - 0.119
+     - 0.430
+     - 0.029
+     - 0.299
+     - 0.430
+     - 0.123
      - 1 met
 
 The powerup bench reads the control levels, the static current and the RF-port DC over both
@@ -212,38 +209,38 @@ supply orders and every pin state.
    * - ss_cold_typ
      - 0.300
      - 0.300
-     - 0.0014
-     - 1.0e-05
+     - 0.0018
+     - 1.3e-06
      - 4 met
    * - ff_hot_low_supply
      - 0.300
      - 0.300
-     - 0.0134
-     - 9.7e-06
+     - 0.0131
+     - 1.7e-06
      - 4 met
    * - ss_hot_passives_low
      - 0.300
      - 0.300
-     - 0.0056
-     - 8.5e-06
+     - 0.0064
+     - 2.7e-06
      - 4 met
    * - ss_cold_passives_low
      - 0.300
      - 0.300
-     - 0.0022
-     - 5.1e-06
+     - 0.0020
+     - 1.5e-06
      - 4 met
    * - ff_hot_passives_high
      - 0.360
      - 0.360
-     - 0.0431
-     - 6.4e-06
+     - 0.0430
+     - 1.6e-06
      - 4 met
    * - ff_cold_passives_high
-     - 0.359
      - 0.360
-     - 0.0018
-     - 4.1e-06
+     - 0.360
+     - 0.0038
+     - 2.0e-06
      - 4 met
 
 The junction bench reads the larger mean current of M1's two deep n-well junction cards.

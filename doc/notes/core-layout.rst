@@ -17,8 +17,10 @@ carries its share of the current straight from one bus to the other, and TX and 
 and VSS) sit on opposite sides of their array. M2 and its neighbours are mirrored about M2's centre
 line, so C1 and C2 are equal in shape and surroundings and Rs1 and Rs2 are equal horizontal
 resistors on the left ends of the D and S buses. M2's groups alternate drain and source strips as
-in the schematic. Cbal sits on the right end of the D bus, with its top plate strapped to the
-right end of M2's gate bars. All bias resistors are straight res_high_po of 0.69 um with the
+in the schematic. Cbal is two MIMs in series about cb2. Its drain half sits on the right end of
+the D bus, and its gate half on a plate of its own to the right of the D bus, strapped to the
+right end of M2's gate bars. Their top plates join on met4 (cb2, labelled), and a vertical
+res_high_po of 0.35 um to the right of the gate half ties cb2 to the D bus. The other bias resistors are straight res_high_po of 0.69 um with the
 schematic's lengths, on the left of their arrays, with three vertical rails (VSS, VDD33, VBRX) on
 the far left.
 
@@ -44,9 +46,9 @@ DNW2     met1   tie from M2's n+ ring to Rd2
 The inner nets g1, g2, g3 (gate bars), d2 and s2 (D and S buses) carry text labels, so the
 extracted netlist keeps the schematic's names for probes.
 
-The cell measures 251.4 x 144.4 um (36,300 um2 from the script, sw_core.area_um2 = 36,343 um2 from
-signoff) against the goal of 150,000 um2. The extracted wiring capacitance is
-sw_core.wiring_fF = 2,704 fF.
+The cell measures 261.3 x 144.4 um (sw_core.area_um2 = 37,734 um2 at revision 49a7163) against
+the goal of 150,000 um2. Before Cbal was split it measured 251.4 x 144.4 um (36,343 um2), with an
+extracted wiring capacitance of sw_core.wiring_fF = 2,704 fF.
 
 2. Devices and bodies
 =====================
