@@ -22,7 +22,10 @@ Study
 The secondary clamp of two diode strings was tried on the bench (doc/records/esd_clamp.md,
 `make esd_clamp`). Even the shortest string that the 21 dBm swing allows, eight diodes each way,
 leaves the 250 V case out of rating, and no string length keeps its first diode below 0.45 V at
-21 dBm. The clamp is therefore not drawn, and the CDM case stays open.
+21 dBm. That study set the diode cards' series resistance to zero and read the forward voltage
+before the string nodes had settled, so it shows only the one string size it ran.
+doc/notes/esd-cdm-path.rst gives why no clamp fits at ANT within the loss aims, and the CDM path
+that the chip's ANT pad must provide.
 
 The figures come from `signoff sim signoff/steerswitch.toml cdm --corner C -j 1` at each corner,
 revision 6b86912.

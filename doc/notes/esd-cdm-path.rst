@@ -69,8 +69,13 @@ Added    TX loss  RX loss  Return loss
 =======  =======  =======  ===========
 
 Both loss aims are reached first at ss_hot. The return-loss aim is reached first at ff_hot, with
-328.2 fF. The room at ANT under the loss aims is therefore about 25 fF. The specification's own
+328.2 fF. The room at ANT under the loss aims was therefore about 25 fF. The specification's own
 limits (1.8 dB TX loss and 2.2 dB RX loss) still hold with 500 fF at tt and ss_hot.
+
+Splitting Cbal into two MIMs (doc/notes/cbal-absmax-stress.rst) added wiring at the RX switch and
+took the band-worst RX loss at ss_hot to 0.9933 dB. On the CI run of revision 17af3d7 the same
+script reaches the RX-loss aim at 13.3 fF and the TX-loss aim at 35.4 fF (ss_hot), and the
+return-loss aim at 318.8 fF (ff_hot). The room at ANT is now about 13 fF.
 
 4. Stack size
 -------------
@@ -92,7 +97,8 @@ This section is a hand calculation from the kit's diode cards. It was not simula
   for both, since both sit at ANT. Sized for the larger discharge of section 2, both strings
   add 0.78 pF at 2.16 A (100 ohm) and 4.9 pF at 13.5 A (1 ohm).
 
-That is 30 to 190 times the 25 fF of room. With 0.7 V a stage the strings need 0.64 to 4.0 pF,
+That is 30 to 190 times the 25 fF of room of revision a45dab4, and 60 to 370 times the 13 fF
+left after the split of Cbal. With 0.7 V a stage the strings need 0.64 to 4.0 pF,
 which changes nothing. A stack of the kit's plain diodes inside the IP therefore cannot hold the
 charged-device case within the loss aims, and none is drawn.
 
@@ -102,7 +108,7 @@ charged-device case within the loss aims, and none is drawn.
 The chip's ANT pad must carry a charged-device discharge to VSS by a path that does not pass
 through the IP, and hold ANT within about 10 V of VSS while it does. The path must stay off on the
 +-3.55 V swing at 21 dBm. The capacitance that it and the pad add at ANT costs loss as
-doc/datasheet/ant_capacitance.png gives it: up to 25 fF keeps both loss aims at every corner, and
+doc/datasheet/ant_capacitance.png gives it: up to 13 fF keeps both loss aims at every corner, and
 more is paid in loss against the specification's limits. This note does not show that such a
 path exists in the kit. cdm_device_stress stays in signoff/pending, and 250 V and 500 V CDM stay
 printed by the cdm bench.
@@ -127,6 +133,8 @@ The runs and readings behind the figures are listed in the following table.
    * - ``scripts/ant_capacitance.py`` on the CI run of a45dab4, with ``--at 25 --at 30 --at 41
        --at 92 --at 500``
      - section 3
+   * - ``scripts/ant_capacitance.py`` on the CI run of 17af3d7 (``make datasheet``)
+     - the room after the split of Cbal (section 3)
    * - the kit's diode cards in libs.ref/sky130_fd_pr/spice (read)
      - rs and cj of section 4
    * - doc/records/esd_clamp.md, revision 51c3990 (read)

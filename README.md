@@ -50,7 +50,7 @@ blocks of the control chain are drawn one cell each (doc/notes/chain-layout.rst)
 drawn yet, so the runs from the chain to the core and from the core to the pads stay estimated
 wire loads in ip/steerswitch.spice.
 
-The drawn core measures 251 x 144 um (36,343 um2). The pictures below are written by
+The drawn core measures 261 x 144 um (37,734 um2). The pictures below are written by
 scripts/draw_core.py and scripts/chain_picture.py (`make layout-update`).
 
 ![sw_core layout](doc/sw_core_layout.png)
@@ -61,7 +61,7 @@ scripts/draw_core.py and scripts/chain_picture.py (`make layout-update`).
 
 The table below gives every row of the specification at tt and at the worst corner on the
 extracted core and control blocks. The figures come from `signoff run signoff/steerswitch.toml`,
-run by `.ci/run` on a clean clone of revision a45dab4 at the five corners tt, ss_hot, ss_cold,
+run by `.ci/run` on a clean clone of revision 17af3d7 at the five corners tt, ss_hot, ss_cold,
 fs_cold and ff_hot. Every bench there simulates the switch core, the drivers, the level
 shifters, the interlock and the supply sense extracted from their layouts by Magic (capacitance
 only), with the lumped tank, Le, the decode's gate-level netlist and the estimated runs between
@@ -71,24 +71,24 @@ minimum, typical and maximum of these and of the other figures a user needs.
 | row | limit | extracted, tt | extracted, worst (corner) |
 |---|---|---|---|
 | TX-mode insertion loss, 2.44 GHz | ≤ 1.8 dB | 0.50 dB | 0.60 dB (ss_hot) |
-| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.86 dB | 0.98 dB (ss_hot) |
-| TX-to-RX isolation, TX mode | ≥ 25 dB | 32.7 dB | 30.3 dB (ss_hot) |
-| TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 32.7 dB | 30.3 dB (ss_hot) |
+| RX-mode insertion loss, 2.44 GHz | ≤ 2.2 dB | 0.87 dB | 0.98 dB (ss_hot) |
+| TX-to-RX isolation, TX mode | ≥ 25 dB | 32.8 dB | 30.4 dB (ss_hot) |
+| TX-to-RX isolation, TX mode (stretch) | ≥ 30 dB | 32.8 dB | 30.4 dB (ss_hot) |
 | TX-to-RX isolation, RX mode (stretch) | ≥ 30 dB | 31.8 dB | 31.8 dB (tt) |
 | TX-mode input P1dB | ≥ 21 dBm, stretch ≥ 24 | ≥ 24 dBm | ≥ 24 dBm (every corner) |
-| settling to 0.1 dB | ≤ 1 µs | 0.42 µs | 0.60 µs (ss_hot) |
+| settling to 0.1 dB | ≤ 1 µs | 0.42 µs | 0.61 µs (ss_hot) |
 | static current, both supplies, tt | ≤ 1 µA | 0.0031 µA | |
-| function over the pin sequence, tt | ≥ 0 dB | 2.10 dB | |
-| function over the pin sequence | ≥ 0 dB | 2.10 dB | 1.91 dB (ss_hot) |
-| controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V (ss_hot) |
+| function over the pin sequence, tt | ≥ 0 dB | 2.09 dB | |
+| function over the pin sequence | ≥ 0 dB | 2.09 dB | 1.90 dB (ss_hot) |
+| controls at their rails from power-up | ≥ 0 V | 0.33 V | 0.30 V (ss_cold) |
 | as above, 10 mismatch samples at tt | ≥ 0 V | 0.330 V | |
-| Verilog-A model against transistors, TX-mode loss over the band | ≤ 0.3 dB | 0.0018 dB | 0.0018 dB (tt) |
+| Verilog-A model against transistors, TX-mode loss over the band | ≤ 0.3 dB | 0.0012 dB | 0.0012 dB (ss_hot) |
 | decode testbench, failures and unknown outputs | 0 | 0 and 0 | |
 | routed decode, violations, setup and hold slack | 0, ≥ 0 ns | 0, 0.51 ns, 0.035 ns | |
 
 P1dB is a stated lower bound. The sweep ends at 24 dBm, where the gain has dropped by at most
 0.034 dB (ss_hot). The extracted core alone drops 0.20 dB at 30 dBm (tt, doc/records/compression.md,
-recorded before Le), so P1dB lies above 30 dBm. The logic rows simulate the RTL, the gate-level
+`make records` at revision 784eb72), so P1dB lies above 30 dBm. The logic rows simulate the RTL, the gate-level
 netlist and the routed decode, and their slacks are the worst of the slow and fast Liberty with a
 5 % derate.
 
@@ -97,29 +97,32 @@ the end, which stand in signoff/pending. The worst figure of each is given in th
 
 | project row | limit | extracted, worst (corner) |
 |---|---|---|
-| rated_gate_stress, peak \|Vgs\|, \|Vgd\| of M1 to M3 at 18 dBm | ≤ 5.5 V | 4.80 V (fs_cold) |
+| rated_gate_stress, peak \|Vgs\|, \|Vgd\| of M1 to M3 at 18 dBm | ≤ 5.5 V | 4.81 V (fs_cold) |
+| absmax_device_stress, headroom to every rating at 21 dBm, each MIM across its own plates | ≥ 0 V | 0.20 V (fs_cold) |
 | rated_drain_stress, peak \|Vds\| at 18 dBm | ≤ 10.5 V | 2.26 V (ss_cold) |
-| vdd18_absent_powerdown, controls in power-down while VDD18 is absent | ≥ 0 V | 0.30 V (ss_hot) |
-| turnaround_overshoot, RX peak over its settled level, TX to RX at 18 dBm | ≤ 1 dB | 0.27 dB (ss_hot) |
+| vdd18_absent_powerdown, controls in power-down while VDD18 is absent | ≥ 0 V | 0.30 V (ss_cold) |
+| turnaround_overshoot, RX peak over its settled level, TX to RX at 18 dBm | ≤ 1 dB | 0.30 dB (ss_hot) |
 | series_overlap, time M1 and M2 conduct together on short pin pulses | ≤ 0 ns | 0 ns (every corner) |
 | series_overlap_mismatch, as above over 10 samples at tt | ≤ 0 ns | 0 ns |
 | well_junction_dc, mean current of one well junction card under a 2.5 V sine | ≤ 10 nA | 0.41 nA (ss_hot) |
-| rf_supply_current, VDD33 current in TX mode with 18 dBm at TX | ≤ 1 µA | 0.090 µA (ff_hot) |
-| rf_port_dc, settled DC on ANT, TX and RX, every pin state and supply order | ≤ 1 mV | 1.8e-6 mV (tt) |
-| return_loss, through ports over the band | ≥ 10 dB | 13.2 dB (ff_hot) |
+| rf_supply_current, VDD33 current in TX mode with 18 dBm at TX | ≤ 1 µA | 0.093 µA (ff_hot) |
+| rf_port_dc, settled DC on ANT, TX and RX, every pin state and supply order | ≤ 1 mV | 2.0e-6 mV (fs_cold) |
+| return_loss, through ports over the band | ≥ 10 dB | 13.1 dB (ff_hot) |
 | tx_loss_goal, TX-mode loss over the band | ≤ 0.6 dB | 0.598 dB (ss_hot) |
-| rx_loss_goal, RX-mode loss over the band | ≤ 1.0 dB | 0.987 dB (ss_hot) |
-| isolation_goal, smaller isolation of both modes over the band | ≥ 30 dB | 30.17 dB (ss_hot) |
+| rx_loss_goal, RX-mode loss over the band | ≤ 1.0 dB | 0.993 dB (ss_hot) |
+| isolation_goal, smaller isolation of both modes over the band | ≥ 30 dB | 30.23 dB (ss_hot) |
 | hbm_device_stress, headroom to every rating, ±2 kV HBM at ANT, unpowered | ≥ 0 V | 2.06 V (ff_hot) |
-| model_rx_loss, model against transistors, RX-mode loss over the band | ≤ 0.3 dB | 0.0022 dB (ss_cold) |
+| model_rx_loss, model against transistors, RX-mode loss over the band | ≤ 0.3 dB | 0.0024 dB (ss_cold) |
 | model_isolation, model against transistors, either isolation over the band | ≤ 1.0 dB | 0.17 dB (ss_hot) |
-| harmonics, larger of H2 and H3 at ANT, 18 dBm at TX (open) | ≤ −60 dBc | −59.75 dBc (ss_hot) |
-| cdm_device_stress, headroom to every rating, 250 V CDM at ANT, unpowered (open) | ≥ 0 V | −10.4 V (fs_cold) |
+| harmonics, larger of H2 and H3 at ANT, 18 dBm at TX (open) | ≤ −60 dBc | −59.73 dBc (ss_hot) |
+| cdm_device_stress, headroom to every rating, 250 V CDM at ANT, unpowered (open) | ≥ 0 V | −10.3 V (fs_cold) |
 
-At 21 dBm, the absolute maximum input, the gate stress reaches 5.29 V (fs_cold), which also
-stands across Cbal, a MIM rated 5.0 V. The drawn core passes its own configuration,
-signoff/sw_core.toml, with SIGNOFF PASS: KLayout and Magic DRC, netgen LVS, and the TX-mode loss
-of the extracted core alone (0.49 dB at tt, 0.58 dB at ss_hot, against 1.8 dB). Each drawn
+At 21 dBm, the absolute maximum input, M2's gate-to-drain voltage reaches 5.30 V (fs_cold). Cbal
+is two MIMs in series about a named middle node, so its gate half carries 4.11 V and its drain
+half 1.19 V against the MIM's 5.0 V (doc/notes/cbal-absmax-stress.rst). The drawn core passes
+its own configuration, signoff/sw_core.toml, with SIGNOFF PASS: KLayout and Magic DRC, netgen
+LVS, and the TX-mode loss of the extracted core alone (0.49 dB at tt, 0.58 dB at ss_hot, against
+1.8 dB). Each drawn
 control block passes its own configuration with SIGNOFF PASS in the same run, with its row on the
 block alone as the following table gives (doc/notes/chain-layout.rst).
 
@@ -130,20 +133,22 @@ block alone as the following table gives (doc/notes/chain-layout.rst).
 | interlock | replica_trip_ratio, replica trip over its switch gate's delay | ≥ 1.5 | 2.04 (fs_cold) | 15,708 µm² |
 | supply_sense | sense_release_level, VDD18 level at which the clear releases | 0.5 to 1.45 V | 0.74 V (ff_hot), 1.04 V (fs_cold) | 451 µm² |
 
-Against the run of ba33e6a, in which the control chain was simulated from its schematics, the
-extracted chain moves five figures by more than their last printed digit: settling at tt from
-0.41 to 0.42 µs, static current at tt from 0.0046 to 0.0031 µA, turnaround_overshoot from 0.23
-to 0.27 dB, rf_supply_current from 0.043 to 0.090 µA and rf_port_dc from 2.9e-6 to 1.8e-6 mV.
-Every row stays met. The crossings of
-the specification's ranges are in doc/crossings.rst; they were run before Le.
+Against the run of a45dab4, before Cbal was split, the split moves the RX-mode loss goal at ss_hot
+from 0.987 to 0.993 dB, turnaround_overshoot from 0.27 to 0.30 dB and settling at ss_hot from
+0.605 to 0.610 µs. Every row stays met. The crossings of the specification's ranges are in
+doc/crossings.rst (`make crossings` at revision 49a7163). Every binding row is met there, and both
+loss goals, the isolation goal and the RX-mode isolation stretch row are missed at one crossing
+each, as listed there.
 
 Le costs about 0.16 dB in TX mode and 0.23 dB in RX mode at ss_hot as a shunt loss, but removes
 most of the mismatch at ANT, and M2 at 22 groups with Rs at 15 kohm brings the losses under the
 goals of 0.6 and 1.0 dB (doc/notes/antenna-match-retune.rst). With Le the second harmonic at ANT
-rises by about 5 dB and misses −60 dBc at ss_hot by 0.25 dB (doc/notes/le-second-harmonic.rst).
-Le carries a ±2 kV human-body discharge with every device within its rating, but a charged-device
-discharge rises too fast for it, and no clamp of the kit's plain diodes brings that case into
-rating (doc/notes/esd-cdm-overstress.rst, doc/records/esd_clamp.md).
+rises by about 5 dB and misses −60 dBc at ss_hot by 0.27 dB (doc/notes/le-second-harmonic.rst).
+Le carries a ±2 kV human-body discharge with every device within its rating, and the IP is rated
+at ANT for ±2 kV HBM (JS-001 class 2). A charged-device discharge rises too fast for Le, and no
+clamp fits inside the IP: the loss aims leave about 13 fF at ANT, while a diode stack that stays
+off at 21 dBm needs 0.8 to 4.9 pF. The chip's ANT pad must provide the CDM path, and the
+datasheet gives the loss cost of the capacitance it adds (doc/notes/esd-cdm-path.rst).
 
 The model's parameters come from block runs of the extracted core's devices, well cards, tank, Le
 and control chain at each corner, never from the whole IP (section 10 of the datasheet).
@@ -242,9 +247,10 @@ Every row of the specification is built and met: the analog rows on the extracte
 corner, the model's agreement at every corner, and the logic rows by the decode's testbench and
 routed flow. The antenna's discharge path and match are built, and two of their project rows are
 open in signoff/pending: harmonics (−59.75 dBc at ss_hot against −60 dBc) and cdm_device_stress
-(every device out of rating at 250 V CDM). Six planted faults stand, each caught in the sign-off
-run: three in circuits (m1_replica_diode_reversed by series_overlap, vgtx_driver_on_vdd18 by
-model_agreement, le_on_tx_port by return_loss), one in the layout (cbal_missing_via2 by LVS) and
+(every device out of rating at 250 V CDM). Seven planted faults stand, each caught in the sign-off
+run: four in circuits (m1_replica_diode_reversed by series_overlap, vgtx_driver_on_vdd18 by
+model_agreement, tank_across_m2 by model_isolation, le_on_tx_port by return_loss), one in the
+layout (cbal_missing_via2 by LVS) and
 two in the logic (decode_rxen_priority by logic_bench, decode_supply_name by logic_reset). The
 core and the four analog blocks of the control chain are drawn, each passes its own
 configuration, and every bench of the whole IP simulates them extracted. The design review is recorded in doc/design_review.rst, and each

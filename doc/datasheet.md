@@ -5,7 +5,7 @@
 steerswitch is a single-pole double-throw transmit/receive switch for the 2.400 to 2.4835 GHz
 radio of a low-power wireless microcontroller, on SKY130. It passes up to 18 dBm from the power
 amplifier to the antenna with 0.60 dB loss at the worst corner and wakes or turns around within
-0.60 µs. It draws leakage only, a few nanoamperes at the typical corner.
+0.61 µs. It draws leakage only, a few nanoamperes at the typical corner.
 
 The switch uses the asymmetrical topology with AC-floating bias of Chen and Gan, "An Asymmetrical
 Bulk CMOS Switch for 2.4 GHz Application" (Progress In Electromagnetics Research Letters,
@@ -19,19 +19,14 @@ interlock drives the three 3.3 V controls. The kit's 6.7 nH inductor Le from ANT
 a discharge at the antenna pad to ground and cancels the capacitive susceptance that ANT shows
 in both modes.
 
-Every figure in this datasheet is marked as coming from the extracted layout of the switch core
-(with the lumped tank inductor and the control chain as its schematic), from the schematic core,
-or from the Verilog-A model. Unless a figure names another run, it comes from the sign-off run
-`signoff run signoff/steerswitch.toml` made by `.ci/run` on a clean clone of revision
-ba33e6a, at the five corners of section 5. The pictures of section 6 and the full table
-doc/datasheet/characteristics.md, written by scripts/datasheet.py, are still those of the run of
-revision 2b5bd70, before Le, and were not written again. The control blocks were drawn after the
-run of ba33e6a. The same sign-off run on a clean clone of revision a45dab4, with the core and the
-four control blocks extracted, was compared with it on the rows of the README's results table
-alone. It moves the static current at tt to 0.0031 µA, the VDD33 current in TX mode at 18 dBm
-to 0.090 µA at most (ff_hot), settling at tt to 0.42 µs and the turnaround peak to 0.27 dB over
-the settled leak, and keeps the other rows within their last printed digit. The other figures of
-section 5 were not compared. Section 9 gives the drawn blocks from that run.
+Every figure in this datasheet is marked as coming from the extracted layout (the switch core and
+the four analog control blocks, with the lumped tank, Le, the decode's gate-level netlist and
+estimated wire loads between the blocks), from the schematic, or from the Verilog-A model. Unless
+a figure names another run, it comes from the sign-off run `signoff run signoff/steerswitch.toml`
+made by `.ci/run` on a clean clone of revision 17af3d7, at the five corners of section 5. The
+pictures of section 6 and the full table doc/datasheet/characteristics.md are written from that
+run by scripts/datasheet.py and scripts/ant_capacitance.py (`make datasheet`).
+
 
 ## 2. Pins
 
@@ -61,12 +56,15 @@ With VDD18 absent and VDD33 present the IP rests in power-down whatever the pins
 ## 3. Absolute maximum ratings
 
 The sign-off runs reached the levels below. The IP was not simulated beyond them, and stress
-above them may damage the g5v0d10v5 devices, whose gate rating is 5.5 V.
+above them may damage the g5v0d10v5 devices, whose gate rating is 5.5 V. At 21 dBm the project
+row absmax_device_stress holds every gate, drain-source, MIM and junction stress within its rating
+at every corner. The gate half of Cbal then carries 4.11 V and its drain half 1.19 V, against the
+MIM's 5.0 V.
 
 | parameter | maximum | note |
 |---|---|---|
-| RF input at TX, TX mode | 21 dBm | peak gate-source or gate-drain voltage 5.29 V (fs_cold), extracted; the same voltage stands across Cbal, a MIM rated 5.0 V |
-| human-body discharge at ANT, unpowered | ±2 kV | every device within its operating rating, 2.06 V of headroom (ff_hot), extracted |
+| RF input at TX, TX mode | 21 dBm | every device within its rating, 0.20 V of headroom (fs_cold, M2's gate-to-drain voltage 5.30 V), each MIM read across its own plates, extracted |
+| human-body discharge at ANT, unpowered | ±2 kV | JS-001 class 2; every device within its operating rating, 2.06 V of headroom (ff_hot), extracted |
 | VDD33 | 3.6 V | highest corner supply |
 | VDD18 | 1.98 V | highest corner supply |
 | junction temperature | −40 to 85 °C | corner temperatures |
@@ -103,42 +101,43 @@ isolations are at 2.44 GHz unless the band is named, and "band" means the worst 
 
 | characteristic | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
-| TX-mode insertion loss, TX to ANT | 0.454 | 0.501 | 0.596 | ≤ 1.8 | dB | extracted |
-| TX-mode insertion loss, band | 0.455 | 0.503 | 0.598 | | dB | extracted |
-| RX-mode insertion loss, ANT to RX | 0.806 | 0.862 | 0.977 | ≤ 2.2 | dB | extracted |
-| RX-mode insertion loss, band | 0.814 | 0.869 | 0.987 | | dB | extracted |
-| TX-to-RX isolation, TX mode | 30.33 | 32.72 | 34.14 | ≥ 25, stretch ≥ 30 | dB | extracted |
-| TX-to-RX isolation, TX mode, band | 30.17 | 32.56 | 33.98 | | dB | extracted |
-| TX-to-RX isolation, RX mode | 31.79 | 31.79 | 32.47 | stretch ≥ 30 | dB | extracted |
-| TX-to-RX isolation, RX mode, band | 30.39 | 30.39 | 31.86 | | dB | extracted |
+| TX-mode insertion loss, TX to ANT | 0.455 | 0.502 | 0.596 | ≤ 1.8 | dB | extracted |
+| TX-mode insertion loss, band | 0.456 | 0.504 | 0.598 | | dB | extracted |
+| RX-mode insertion loss, ANT to RX | 0.811 | 0.867 | 0.982 | ≤ 2.2 | dB | extracted |
+| RX-mode insertion loss, band | 0.820 | 0.874 | 0.993 | | dB | extracted |
+| TX-to-RX isolation, TX mode | 30.38 | 32.77 | 34.19 | ≥ 25, stretch ≥ 30 | dB | extracted |
+| TX-to-RX isolation, TX mode, band | 30.23 | 32.62 | 34.03 | | dB | extracted |
+| TX-to-RX isolation, RX mode | 31.80 | 31.80 | 32.48 | stretch ≥ 30 | dB | extracted |
+| TX-to-RX isolation, RX mode, band | 30.39 | 30.39 | 31.87 | | dB | extracted |
 | TX-mode input P1dB | ≥ 24 | ≥ 24 | ≥ 24 | ≥ 21, stretch ≥ 24 | dBm | extracted |
 | TX-mode gain drop at 24 dBm against 12 dBm | 0.009 | 0.016 | 0.034 | | dB | extracted |
-| second harmonic at ANT, 18 dBm at TX | −63.0 | −62.2 | −59.8 | | dBc | extracted |
-| third harmonic at ANT, 18 dBm at TX | −77.4 | −75.0 | −71.1 | | dBc | extracted |
-| settling to 0.1 dB, worst of four mode changes | 0.351 | 0.415 | 0.597 | ≤ 1 | µs | extracted |
-| static current, both supplies, every mode, tt | | 0.0046 | | ≤ 1 | µA | extracted |
-| VDD33 current in TX mode, 18 dBm at TX | 0.013 | 0.021 | 0.043 | | µA | extracted |
-| peak gate voltage across any device, 18 dBm | 4.17 | 4.49 | 4.80 | ≤ 5.5 | V | extracted |
+| second harmonic at ANT, 18 dBm at TX | −63.0 | −62.2 | −59.7 | | dBc | extracted |
+| third harmonic at ANT, 18 dBm at TX | −77.3 | −74.9 | −71.0 | | dBc | extracted |
+| settling to 0.1 dB, worst of four mode changes | 0.360 | 0.425 | 0.610 | ≤ 1 | µs | extracted |
+| static current, both supplies, every mode, tt | | 0.0031 | | ≤ 1 | µA | extracted |
+| VDD33 current in TX mode, 18 dBm at TX, magnitude | 0.0014 | 0.0014 | 0.093 | | µA | extracted |
+| peak gate voltage across any device, 18 dBm | 4.18 | 4.50 | 4.81 | ≤ 5.5 | V | extracted |
 | peak drain-source voltage of any device, 18 dBm | 2.22 | 2.24 | 2.26 | ≤ 10.5 | V | extracted |
-| model against transistors, TX-mode loss, band | 0.0013 | 0.0018 | 0.0018 | ≤ 0.3 | dB | model against extracted |
+| least headroom to every device rating, 21 dBm | 0.20 | 0.51 | 0.84 | ≥ 0 | V | extracted |
+| model against transistors, TX-mode loss, band | 0.0007 | 0.0012 | 0.0012 | ≤ 0.3 | dB | model against extracted |
 
 The P1dB sweep ends at 24 dBm without 1 dB of compression, so P1dB is a lower bound. The extracted
 core alone compresses by 0.20 dB at 30 dBm at tt and 0.34 dB at ss_hot (doc/records/compression.md,
-`make records`, recorded before Le and the retune), so P1dB lies above 30 dBm, beyond the absolute maximum input. H2 is read to about
+`make records` at revision 784eb72), so P1dB lies above 30 dBm, beyond the absolute maximum input. H2 is read to about
 0.3 dB and H3 to about 2 dB, because the third harmonic moves with the simulator's tolerance
 (doc/notes/harmonic-reltol.rst). The second harmonic misses the project's −60 dBc at ss_hot by
-0.25 dB, because Le moves more of M1's series harmonic to the ANT side
+0.27 dB, because Le moves more of M1's series harmonic to the ANT side
 (doc/notes/le-second-harmonic.rst). At 18 dBm from the PA that is about −42.4 dBm at ANT.
 
 Return loss, worst over the band, is given for each port in each mode in the table below.
 
 | mode | port | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| TX | ANT | 31.05 | 33.55 | 36.71 | dB | extracted |
-| TX | TX | 27.25 | 29.35 | 30.67 | dB | extracted |
+| TX | ANT | 30.49 | 32.80 | 35.73 | dB | extracted |
+| TX | TX | 26.92 | 28.92 | 30.21 | dB | extracted |
 | TX | RX, shunted | 2.53 | 3.18 | 4.25 | dB | extracted |
-| RX | ANT | 15.63 | 16.40 | 16.72 | dB | extracted |
-| RX | RX | 13.21 | 13.82 | 14.19 | dB | extracted |
+| RX | ANT | 15.46 | 16.22 | 16.52 | dB | extracted |
+| RX | RX | 13.10 | 13.69 | 14.05 | dB | extracted |
 | RX | TX, off | 0.468 | 0.469 | 0.472 | dB | extracted |
 
 The through ports are held by the project row return_loss at 10 dB or more over the band. The
@@ -147,14 +146,14 @@ M1 in RX mode.
 
 The static current at tt in each state is given in the table below. Each figure is the mean of
 both supply currents over the last microsecond of a 6 µs state. The smallest reading in the run is
-−0.0020 µA, so the readings are good to about 1 nA.
+−0.0010 µA, so the readings are good to about 1 nA.
 
 | state | current | unit | source |
 |---|---|---|---|
-| power-down | 0.0046 | µA | extracted |
-| RX mode | 0.0013 | µA | extracted |
-| TX mode | 0.0033 | µA | extracted |
-| VDD33 up, VDD18 absent | 0.0019 | µA | extracted |
+| power-down | 0.0024 | µA | extracted |
+| RX mode | 0.0021 | µA | extracted |
+| TX mode | 0.0031 | µA | extracted |
+| VDD33 up, VDD18 absent | 0.0025 | µA | extracted |
 
 At ff_hot the static current rises to 0.042 µA, still far below the 1 µA that the
 specification sets at tt.
@@ -183,6 +182,12 @@ Through gain after each of the four mode changes, from the pin edge at 20 ns:
 
 ![Gain after each mode change](datasheet/settling.png)
 
+Band-worst TX-mode and RX-mode loss and through-port return loss against a capacitance added from
+ANT to VSS, at tt and the worst corner (scripts/ant_capacitance.py on the Touchstone files of the
+same run; the table is doc/datasheet/ant_capacitance.csv):
+
+![Loss against capacitance at ANT](datasheet/ant_capacitance.png)
+
 ## 7. Timing
 
 The time from the pin edge until the through gain stays within 0.1 dB of its final value is given
@@ -190,16 +195,16 @@ in the table below for each mode change (extracted, 2.44 GHz tone at 0 dBm).
 
 | mode change | min | typ | max | unit |
 |---|---|---|---|---|
-| power-down to TX | 0.026 | 0.032 | 0.047 | µs |
-| power-down to RX | 0.250 | 0.307 | 0.480 | µs |
-| TX to RX | 0.351 | 0.415 | 0.597 | µs |
-| RX to TX | 0.096 | 0.110 | 0.134 | µs |
+| power-down to TX | 0.029 | 0.036 | 0.053 | µs |
+| power-down to RX | 0.257 | 0.315 | 0.492 | µs |
+| TX to RX | 0.360 | 0.425 | 0.610 | µs |
+| RX to TX | 0.100 | 0.116 | 0.141 | µs |
 
 The RX path is the slow one. M2's drain and source must move by VDD33 through their bias
 resistors against the blocking capacitors, and on TX to RX the RX enable also waits for a replica
 of the M1 gate. The controls break before they make. On short TXEN pulses from RX and RXEN
 pulses from TX (60 to 200 ns) the two series switches never conduct together, at every corner and
-over 10 mismatch samples at tt, and the closest approach is 35 ns (fs_cold).
+over 10 mismatch samples at tt, and the closest approach is 37.6 ns (fs_cold).
 
 The decode meets its timing with the kit's slow and fast cells and a 5 % derate. Its outputs
 arrive within 0.05 to 1.5 ns of the pins, which gives setup slack of 0.51 ns and hold slack of
@@ -208,16 +213,16 @@ arrive within 0.05 to 1.5 ns of the pins, which gives setup slack of 0.51 ns and
 ## 8. Application notes
 
 The PA must be quiet before TXEN falls. With 18 dBm still at TX when the IP enters RX mode, the
-off TX switch conducts on the swing and 4.1 to 5.6 dBm reaches RX over the corners (extracted,
-turnaround bench). The peak during the turnaround stays within 0.23 dB of that settled leak.
+off TX switch conducts on the swing and 3.9 to 5.6 dBm reaches RX over the corners (extracted,
+turnaround bench). The peak during the turnaround stays within 0.30 dB of that settled leak.
 
 Under a large signal the swing itself makes a small DC at the RF ports, because M1 acts as a weak
 mixer. At 18 dBm in TX mode ANT sits at −0.09 to −0.25 mV, held by Le, and TX at +1.3 to +3.2 mV
 over the corners (extracted). Without RF every port stays within 3 nV of ground in every pin
 state and supply order.
 
-The RX port presents 42.1 − j16.3 Ω to the LNA in RX mode at 2.44 GHz (tt, extracted), a return
-loss of 13.2 to 14.2 dB over the band and corners. In TX mode and power-down M3 shunts RX to
+The RX port presents 41.9 − j16.6 Ω to the LNA in RX mode at 2.44 GHz (tt, extracted), a return
+loss of 13.1 to 14.0 dB over the band and corners. In TX mode and power-down M3 shunts RX to
 ground through 9.1 − j0.8 Ω at tt, which keeps the TX swing off the LNA (TX-to-RX isolation
 30.2 dB or more over the band).
 
@@ -231,8 +236,9 @@ spare at every corner. The IP takes the mode of the pins from power-up in either
 
 ## 9. Layout
 
-The switch core (M1, M2, M3, every bias resistor, C1, C2, Cbal and both deep n-wells) is drawn as
-one cell by scripts/draw_core.py. It measures 251 × 144 µm (36,343 µm²), passes KLayout and Magic
+The switch core (M1, M2, M3, every bias resistor, C1, C2, both halves of Cbal with their tie and
+both deep n-wells) is drawn as one cell by scripts/draw_core.py. It measures 261 × 144 µm
+(37,734 µm²), passes KLayout and Magic
 DRC and netgen LVS, and gives SIGNOFF PASS in its own configuration, signoff/sw_core.toml.
 
 The four analog blocks of the control chain are drawn one cell each, and each passes KLayout and
@@ -275,9 +281,12 @@ model_rx_loss (RX-mode loss within 0.3 dB) and model_isolation (the larger isola
 
 | figure | min | typ | max | unit |
 |---|---|---|---|---|
-| TX-mode insertion loss | 0.0013 | 0.0018 | 0.0018 | dB |
-| RX-mode insertion loss | 0.0013 | 0.0013 | 0.0022 | dB |
+| TX-mode insertion loss | 0.0007 | 0.0012 | 0.0012 | dB |
+| RX-mode insertion loss | 0.0014 | 0.0014 | 0.0024 | dB |
 | larger of both isolations | 0.085 | 0.085 | 0.17 | dB |
+
+Cbal's two halves, their tie and the wiring of their middle node cb2 are reduced to one g2-to-d2
+capacitance at the carrier, since the model has a single Cbal branch.
 
 Le is a branch of its own from ANT to VSS, a series inductance and resistance with a shunt loss and
 capacitance. Its values come from a block run of the kit's inductor card with its resistance rise
@@ -286,60 +295,79 @@ never from the whole IP. Figures of the model from before Le came from a build w
 not symmetric, and the bench now refuses such a build (doc/notes/model-openvaf-reactive.rst).
 
 The model's gain drop at 18 and 24 dBm is within 0.002 dB of the transistors' at every corner
-(0.0161 against 0.0157 dB at 24 dBm, tt), its worst settling is 0.45 µs at ss_hot against
-0.45 µs on transistors, and it shows no overlap of the series switches on short pin pulses. It
+(0.0163 against 0.0156 dB at 24 dBm, tt), its worst settling is 0.61 µs at ss_hot against
+0.61 µs on transistors, and it shows no overlap of the series switches on short pin pulses. It
 does not model the control chain's own transistors, so a driver that stops short of its rail shows
 in the transistors alone. The model's S-parameters from 2 to 3 GHz and its gain to 30 dBm at the
-five corners are kept in doc/records (`make records`, revision 64646bd).
+five corners are kept in doc/records (`make records`, revision 784eb72).
 
 The model's record at tt over a wider band is given in the table below. The tank resonates near
 the band, so RX-mode isolation falls off on either side of it (model).
 
 | frequency | TX-mode loss | RX-mode loss | TX-mode isolation | RX-mode isolation |
 |---|---|---|---|---|
-| 2.00 GHz | 0.51 dB | 1.15 dB | 35.2 dB | 19.6 dB |
-| 2.20 GHz | 0.55 dB | 1.18 dB | 34.4 dB | 24.1 dB |
-| 2.44 GHz | 0.60 dB | 1.27 dB | 33.6 dB | 32.3 dB |
-| 2.70 GHz | 0.66 dB | 1.41 dB | 32.8 dB | 27.8 dB |
-| 3.00 GHz | 0.73 dB | 1.62 dB | 31.9 dB | 21.7 dB |
+| 2.00 GHz | 0.59 dB | 0.99 dB | 34.5 dB | 19.5 dB |
+| 2.20 GHz | 0.53 dB | 0.89 dB | 33.6 dB | 23.8 dB |
+| 2.44 GHz | 0.50 dB | 0.87 dB | 32.7 dB | 31.8 dB |
+| 2.70 GHz | 0.51 dB | 0.94 dB | 31.8 dB | 27.4 dB |
+| 3.00 GHz | 0.55 dB | 1.12 dB | 31.0 dB | 21.2 dB |
 
 ## 11. Antenna discharge
 
-ANT is the IP's only pin that leaves the chip. Le, the kit's sky130_fd_pr__ind_05_125 from ANT
-to VSS, carries a discharge there to ground, and no diode is placed at ANT, because ANT swings
-±3.55 V at the absolute maximum input. The benches drive ANT through the discharge network with
-VSS grounded and TX and RX in 50 Ω. Unpowered, VDD33 and VDD18 float on 10 pF each and every
-control rests at 0 V. The kit's diodes break down in simulation, but its MOS junctions never do
-and no model has snapback or oxide breakdown, so the benches show stress against the operating
-ratings (\|Vgs\|, \|Vgd\| ≤ 5.5 V, \|Vds\| ≤ 10.5 V, 5.0 V across each MIM, 12 V of reverse bias
-on each MOS junction), not failure. The headroom is the least margin to those ratings.
+ANT is the IP's only pin that leaves the chip. The IP is rated at ANT for ±2 kV HBM (JS-001
+class 2) on the unpowered part. Le, the kit's sky130_fd_pr__ind_05_125 from ANT to VSS, carries
+a human-body discharge there to ground. No diode is placed at ANT, because ANT swings ±3.55 V at
+the absolute maximum input. A charged-device discharge must be carried by the chip's ANT pad.
+
+The benches drive ANT through the discharge network with VSS grounded and TX and RX in 50 Ω.
+Unpowered, VDD33 and VDD18 float on 10 pF each and every control rests at 0 V. The kit's diodes
+break down in simulation, but its MOS junctions never do and no model has snapback or oxide
+breakdown, so the benches show stress against the operating ratings (\|Vgs\|, \|Vgd\| ≤ 5.5 V,
+\|Vds\| ≤ 10.5 V, 5.0 V across each MIM and 12 V of reverse bias on each MOS junction), not
+failure. The headroom is the least margin to those ratings.
 
 The human-body network (100 pF, 1.5 kΩ, 5 µH, 1 pF) gives 1.34 A peak, 5.3 ns rise and 142.5 ns
-decay into a short at 2 kV, inside the JS-001 window. Its results on the IP are given in the table
-below (hbm bench, extracted).
+decay into a short at 2 kV, inside the JS-001 window. The charged-device network is a 4 pF die,
+the capacitance of a small die in a small package, discharged through 1 Ω and 1 nH. Into a short
+it gives 15.06 A with a 63 ps rise, within 0.01 % of the network's own RLC solution. The results
+on the unpowered IP, for both polarities and at the worst corner of each case, are given in the
+table below (hbm and cdm benches, extracted).
 
-| case | min | typ | max | unit |
+| discharge at ANT | least headroom | corner | at tt | peak at ANT, same corner | unit |
+|---|---|---|---|---|---|
+| HBM ±2 kV (rating) | 2.06 | ff_hot | 2.62 | 5.36 | V |
+| HBM ±4 kV | −2.59 | ff_hot | −0.60 | 10.72 | V |
+| CDM 250 V | −10.26 | fs_cold | −9.74 | 42.8 | V |
+| CDM 500 V | −39.57 | fs_cold | −37.24 | 75.5 | V |
+
+The rating holds at ±2 kV at every corner (project row hbm_device_stress). Le carries 1.26 to
+1.27 A at +2 kV, and TX rises to 3.4 to 3.9 V. At +4 kV M1's \|Vgs\| reaches 8.09 V at ff_hot,
+where Le's resistance is about 4.2 Ω. Powered in TX mode the gates relax to their bias through
+their resistors within the discharge's plateau, so M1's \|Vgs\| or M2's \|Vgd\| reaches 6.1 to
+7.2 V at ±2 kV. No clamp that stays off at ±3.55 V can prevent that, so the powered case is
+stated here and not held as a row.
+
+Le cannot follow a charged-device edge, so the die's charge crosses from VSS to ANT through the
+capacitance of M1's junctions, C1 and the tank. At 250 V every device leaves its rating at every
+corner (least headroom −9.5 to −10.3 V). At fs_cold, with the die at −250 V, M1's \|Vgs\|
+reaches 13.8 V, C1 15.2 V and M1's junction 22.3 V of reverse bias. With 100 Ω in place of 1 Ω
+(2.3 A into a short) the IP is still 3.9 V out of rating at tt (revision a45dab4,
+doc/notes/esd-cdm-path.rst). The project row cdm_device_stress is open.
+
+A clamp inside the IP cannot hold this case. A diode stack that stays off at 21 dBm and holds ANT
+near 10 V takes 0.8 to 4.9 pF at ANT, against about 13 fF that the loss aims leave. The chip's ANT
+pad must therefore provide the CDM path: a path from ANT to VSS that does not pass through the
+IP, holds ANT within about 10 V of VSS during the discharge and stays off on the ±3.55 V swing at
+21 dBm. The capacitance that this path and the pad add at ANT costs loss as the curve of
+section 6 gives it. At ss_hot, the worst corner, the cost is given in the table below
+(scripts/ant_capacitance.py on the Touchstone files of the same run).
+
+| added at ANT | TX-mode loss, band | RX-mode loss, band | through-port return loss | unit |
 |---|---|---|---|---|
-| headroom at ±2 kV, unpowered | 2.06 | 2.61 | 2.67 | V |
-| peak at ANT, +2 kV, unpowered | 4.63 | 4.63 | 5.36 | V |
-| peak at TX, +2 kV, unpowered | 3.37 | 3.37 | 3.90 | V |
-| peak current in Le, +2 kV | 1.26 | 1.27 | 1.27 | A |
-| headroom at +4 kV, unpowered | −2.67 | −0.61 | −0.45 | V |
-| headroom at −4 kV, unpowered | −1.14 | 0.08 | 0.16 | V |
-| peak gate stress at +2 kV, powered in TX mode | 6.26 | 6.53 | 7.37 | V |
+| 0 fF | 0.598 | 0.993 | 13.43 | dB |
+| 13 fF | 0.598 | 1.000 | 13.27 | dB |
+| 100 fF | 0.612 | 1.050 | 12.27 | dB |
+| 500 fF | 0.807 | 1.408 | 8.85 | dB |
 
-The rating holds at ±2 kV on the unpowered part at every corner (project row hbm_device_stress).
-Powered in TX mode the gates relax to their bias through their resistors within the discharge's
-plateau, so M2's \|Vgd\| and M1's \|Vgs\| pass 5.5 V, and no clamp that stays off at ±3.55 V
-can prevent that. The powered case is therefore stated here and not held as a row.
-
-The charged-device case is a 4 pF die, the capacitance of a small die in a small package,
-discharged through 1 Ω and 1 nH at ANT. Into a short it gives 15.06 A with a 63 ps rise, within
-0.01 % of the network's own RLC solution. Le cannot follow such an edge, so the charge flows
-through the capacitance that ANT sees through M1's junctions, C1 and the tank. At 250 V every
-device leaves its rating at every corner (least headroom −9.6 to −10.4 V, −37 to −39 V at 500 V).
-At −250 V and tt ANT reaches 43 V, M1's \|Vgs\| 13.7 V, C1 14.7 V and M1's junction 21.7 V of
-reverse bias (cdm bench, `signoff sim signoff/steerswitch.toml cdm` at revision ba33e6a,
-extracted). The project row cdm_device_stress is open. A clamp of the kit's plain diodes was
-studied (doc/records/esd_clamp.md): no string keeps its diodes under 0.45 V at 21 dBm and 85 °C,
-and the shortest string leaves 250 V still out of rating by 0.17 to 0.42 V, so none is drawn.
+Up to 13 fF keeps the project's loss aims at every corner. The specification's limits of 1.8 dB
+and 2.2 dB still hold with 500 fF at tt and ss_hot.
