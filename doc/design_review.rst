@@ -302,7 +302,8 @@ results table names.
        with the loss cost of capacitance added at ANT as a curve. *Open*: cdm_device_stress
        stays in signoff/pending with this analysis.
      - cdm bench at every corner (printed), scripts/ant_capacitance.py from the sign-off
-       Touchstone files and tests/test_ant_capacitance.py, doc/notes/esd-cdm-path.rst.
+       Touchstone files and tests/test_ant_capacitance.py, doc/notes/esd-cdm-path.rst. After
+       the split of Cbal (R31) the room at ANT is about 13 fF.
    * - R28
      - high
      - The clamp study set the diode cards' series resistance to zero, while the kit's card
@@ -334,4 +335,6 @@ results table names.
      - Cbal is two MIMs in series (130 and 65 fF) about cb2, which is named in the drawn core and
        tied to d2 through 50 kohm of res_high_po. Each MIM is read across its own plates.
      - Row absmax_device_stress at every corner (compression bench, 21 dBm); it read -0.289 V
-       on the single Cbal at fs_cold before the fix. Fault cbal_missing_via2 (LVS of sw_core).
+       on the single Cbal at fs_cold before the fix and 0.199 V (fs_cold) after it, M2's
+       gate-to-drain voltage of 5.30 V then being the tightest stress. Fault cbal_missing_via2
+       (LVS of sw_core).
