@@ -5,7 +5,7 @@ import numpy as np
 
 from steerswitch import MeasurementError, tone
 from steerswitch.deck import load_vectors, parameter, read_deck
-from steerswitch.stress import DEVICES, GATE_LIMIT_V, LIMITS, stresses, trace_of  # noqa: F401
+from steerswitch.stress import DEVICES, LIMITS, stresses, trace_of
 
 PORTS = ("ant", "tx", "rx")
 LE_CURRENT = "i(l.xdut.xle.l1)"

@@ -48,20 +48,6 @@ def _window(time, start, stop):
     return inside
 
 
-def _stress(vectors, start, stop):
-    peaks = {}
-    for device, (gate, drain, source) in DEVICES.items():
-        time = vectors[gate][0]
-        inside = _window(time, start, stop)
-        vg = vectors[gate][1][inside]
-        vd = np.interp(time[inside], *vectors[drain])
-        vs = np.interp(time[inside], *vectors[source]) if source else np.zeros_like(vg)
-        peaks[f"{device}_vgs"] = float(np.max(np.abs(vg - vs)))
-        peaks[f"{device}_vgd"] = float(np.max(np.abs(vg - vd)))
-        peaks[f"{device}_vds"] = float(np.max(np.abs(vd - vs)))
-    return peaks
-
-
 def _supply_and_wells(vectors, power, start, stop):
     supply = tone.window_mean(*vectors["i(vdd33)"], start, stop)
     # The row takes the magnitude, because a DC in either direction is a fault.
@@ -134,17 +120,14 @@ def compression_figures(folder):
             output_dbm.append(power + gain)
             drifts.append(abs(20 * np.log10(load / load_earlier)))
         if power in STRESS_DBM:
-            peaks = _stress(vectors, start, stop)
-            for name, value in peaks.items():
-                figures[f"{name}_{power}dbm_v"] = value
-            figures[f"gate_stress_{power}dbm_v"] = max(
-                value for name, value in peaks.items() if not name.endswith("vds"))
-            figures[f"vds_stress_{power}dbm_v"] = max(
-                value for name, value in peaks.items() if name.endswith("vds"))
-        if power == ABSMAX_DBM:
-            inside = _window(vectors["v(ant)"][0], start, stop)
-            figures.update({f"absmax_{name}": value
-                            for name, value in stress.stresses(vectors, inside).items()})
+            peaks = stress.stresses(vectors, _window(vectors["v(ant)"][0], start, stop))
+            for device in DEVICES:
+                for part in ("vgs", "vgd", "vds"):
+                    figures[f"{device}_{part}_{power}dbm_v"] = peaks[f"{device}_{part}_v"]
+            figures[f"gate_stress_{power}dbm_v"] = peaks["gate_v"]
+            figures[f"vds_stress_{power}dbm_v"] = peaks["vds_v"]
+            if power == ABSMAX_DBM:
+                figures.update({f"absmax_{name}": value for name, value in peaks.items()})
         if power in SUPPLY_DBM:
             figures.update(_supply_and_wells(vectors, power, start, stop))
         if power == HARMONIC_DBM:

@@ -8,7 +8,7 @@ import pytest
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from steerswitch import MeasurementError, esd, post
+from steerswitch import MeasurementError, esd, post, stress
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -166,7 +166,7 @@ def test_gate_stress_takes_the_larger_device(first, second):
     assert figures["m1_vgs_v"] == pytest.approx(first, rel=1e-3)
     assert figures["m3_vgd_v"] == pytest.approx(second, rel=1e-3)
     assert figures["gate_v"] == pytest.approx(max(first, second), rel=1e-3)
-    assert figures["margin_v"] == pytest.approx(esd.GATE_LIMIT_V - max(first, second), rel=1e-3)
+    assert figures["margin_v"] == pytest.approx(stress.GATE_LIMIT_V - max(first, second), rel=1e-3)
 
 
 @pytest.mark.parametrize("gate, drain", [(5.0, 10.4), (5.4, 10.0)])
