@@ -85,8 +85,9 @@ are listed here with their figures and not mended:
   of 30 dB, RX-mode isolation.
 - isolation_goal at ff_cold_passives_high, 27.1 dB against 30 dB, band-worst RX-mode isolation.
 
-The loss goals are held at the five sign-off corners with less than 0.01 dB to spare at ss_hot,
-and low passives at the same corner lower C1 and C2 and move the match. Fast devices with high
+The loss goals are held at the five sign-off corners with less than 0.01 dB to spare at ss_hot.
+ss_hot_passives_low differs from that corner only in its low resistors and capacitors, and its
+cause was not studied further. Fast devices with high
 capacitors and cold move M1's off capacitance furthest from the tank's resonance, which costs
 RX-mode isolation, as it did before Le was added (28.8 dB then). The binding isolation row
 tx_isolation holds at 35.1 dB there.

@@ -20,9 +20,10 @@ half sits on its own met3 plate to the right of the D bus, the drain half where 
 is labelled on met4 in the drawn core.
 
 The first tie was 10 kohm (0.69 um by 21 um). At ss_hot it took the band-worst TX loss from
-0.5976 to 0.5996 dB against the 0.6 dB aim, and the RX loss from 0.9874 to 0.9922 dB. The tie is
-now 50 kohm (0.35 um by 50 um, 10 ns on cb2), which gives 0.5979 and 0.9933 dB (sparams bench at
-ss_hot). The RX loss did not come back with the larger tie, because the rest of its rise is the
+0.5976 to 0.5996 dB against the 0.6 dB aim, and the RX loss from 0.9874 to 0.9922 dB (sparams
+bench at ss_hot on the uncommitted tree with that tie, against the CI run of a45dab4). The tie is
+now 50 kohm (0.35 um by 50 um, 10 ns on cb2), which gives 0.5979 and 0.9933 dB (CI run of
+17af3d7). The RX loss did not come back with the larger tie, because the rest of its rise is the
 new wiring: the extracted core puts 5.7 fF from cb2 to VSS and 6.6 fF from cb2 to g2 (the gate
 plate, the long met4 run to the tie and the tie itself). The RX loss aim still holds at every
 corner (0.9933 dB at ss_hot in the CI run of 17af3d7), but the room for capacitance added at ANT

@@ -23,6 +23,8 @@ The notes are listed in the following table.
      - Cbal over its rating at the absolute maximum input
    * - chain-layout.rst
      - Drawn control blocks
+   * - core-cbal-first-drc.rst
+     - Split Cbal in its first DRC
    * - core-layout.rst
      - Drawn switch core
    * - core-ring-contacts.rst
@@ -65,6 +67,8 @@ The notes are listed in the following table.
      - Deep n-well diodes stall every transient
    * - le-second-harmonic.rst
      - Second harmonic raised by Le
+   * - model-balance-wiring.rst
+     - Model bench and the wiring of cb2
    * - model-capacitance-blend.rst
      - Model capacitance blend rectifying the gate ripple
    * - model-channel-form.rst
